@@ -1,0 +1,45 @@
+# livtank: build every layout and netlist into build/, then test and sign off
+
+PYTHON ?= python3
+XSCHEM ?= xschem
+CELLS := core_pair
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all gds netlists check-guard-ring signoff test pytest clean
+
+all: gds netlists check-guard-ring
+
+gds: $(GDS)
+netlists: $(NETLISTS)
+
+build/gds/%.gds: livtank/cells/%.py $(wildcard livtank/layout/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) -m livtank.cells.$* $@
+
+# xschem exits 0 on some errors, so the netlist itself is checked
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $${HOME}/.xschem
+	rm -f $@
+	$(XSCHEM) $(XSCHEM_FLAGS) -o $(@D) -N $(@F) $<
+	grep -q '^\.subckt $* ' $@
+
+check-guard-ring: build/gds/core_pair.gds
+	$(PYTHON) drc/guard_ring.py $< --top core_pair --group core_pair
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/vco.toml
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/vco.toml
+
+clean:
+	rm -rf build

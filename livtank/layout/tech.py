@@ -1,0 +1,97 @@
+"""SG13G2 layers and the drawing rules the primitives use, in nm."""
+
+import klayout.db as kdb
+
+DBU = 0.001
+GRID = 5
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+# device limits of sg13_lv_nmos and sg13_lv_pmos (kit PCell and model ranges)
+MOS_W_MIN = 150
+MOS_W_MAX = 10000
+MOS_L_MIN = 130
+MOS_L_MAX = 10000
+
+# layout rules
+ACT_SPACE = 210          # Act.b
+GAT_SPACE = 180          # Gat.b
+GAT_ACT_SPACE = 70       # Gat.d
+GAT_ENDCAP = 180         # Gat.c
+CNT = 160                # Cnt.a
+CNT_SPACE = 180          # Cnt.b
+CNT_ACT_ENC = 70         # Cnt.c
+CNT_GAT_ENC = 70         # Cnt.d
+CNT_POLY_ACT_SPACE = 140 # Cnt.e
+CNT_GATE_SPACE = 110     # Cnt.f
+M1_WIDTH = 160           # M1.a
+M1_SPACE = 180           # M1.b
+M1_WIDE_SPACE = 220      # M1.e
+M1_ENDCAP = 50           # M1.c1
+VIA1 = 190               # V1.a
+VIA1_SPACE = 220         # V1.b
+VIA1_ENC = 50            # V1.c1 and Metal2 end enclosure
+M2_WIDTH = 200           # M2.a
+M2_SPACE = 210           # M2.b
+M2_WIDE_SPACE = 240      # M2.e
+PSD_ACT_ENC = 30         # pSD.c1
+PSD_GATE_SPACE = 300     # pSD.j
+NWELL_ACT_ENC = 310      # pSD/NW enclosure of P+Activ, kept at half NW.a
+NWELL_WIDTH = 620        # NW.a
+LATCHUP_TIE = 20000      # LU.b
+
+# source and drain lengths of the kit's device model (z1, z2)
+SD_END = CNT_ACT_ENC + CNT + CNT_GATE_SPACE
+SD_INNER = 2 * CNT_GATE_SPACE + CNT
+
+
+class LayoutError(ValueError):
+    """A primitive was asked for a shape the kit cannot build."""
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def on_grid(value_nm):
+    return value_nm % GRID == 0
+
+
+def to_nm(value_um, what):
+    """Microns to integer nm, refusing values off the 5 nm grid."""
+    try:
+        nm = round(float(value_um) * 1000)
+    except (TypeError, ValueError):
+        raise LayoutError(f"{what}: {value_um!r} is not a number") from None
+    if abs(nm - float(value_um) * 1000) > 1e-6 or not on_grid(nm):
+        raise LayoutError(f"{what} = {value_um} um is off the {GRID} nm grid")
+    return nm
+
+
+def box(cell, layout, name, x1, y1, x2, y2):
+    cell.shapes(layer(layout, name)).insert(
+        kdb.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, layout, metal, text, pin_box):
+    """A port: a pin shape with its name, both on the metal's pin layer."""
+    pins = cell.shapes(layer(layout, f"{metal}.pin"))
+    pins.insert(pin_box)
+    centre = pin_box.center()
+    pins.insert(kdb.Text(text, centre.x, centre.y))
