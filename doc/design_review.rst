@@ -2,12 +2,13 @@ Design review
 =============
 
 This table tracks the findings of the plan review (R1 to R10) and the cases
-of a second review of the plan (S1 to S6, filed as issue 5). Each entry gives
-the case that fails, how much it matters, the fix now in the plan, and the
-test or run that will show it gone. The first issue contains only the core
-NMOS pair cell ``core_pair`` (layout, schematic, and signoff DRC, LVS and
-extraction) and the guard-ring rule check, so every test below waits for a
-part that is not built yet and is marked pending.
+of a second review of the plan (S1 to S6). Each entry gives the case that
+fails, how much it matters, the fix now in the plan, and the test or run that
+will show it gone. So far only the core NMOS pair ``core_pair`` is built
+(layout, schematic, and signoff DRC, LVS and extraction) together with the
+guard-ring rule check, so every test below waits for a part that does not
+exist yet and is marked pending. Each pending part also has its row in
+``signoff/pending``.
 
 The second review's cases were found by reading the plan, and none of the
 blocks they concern can be simulated yet. We therefore checked each one with
