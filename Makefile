@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all gds netlists check-guard-ring signoff test pytest clean
+.PHONY: all gds netlists check-guard-ring review-checks signoff test pytest clean
 
 all: gds netlists check-guard-ring
 
@@ -43,3 +43,7 @@ test: all
 
 clean:
 	rm -rf build
+
+review-checks:
+	$(PYTHON) doc/review_checks.py
+	cd benches/review && ngspice -b s1_modes.sp | grep '^s1_'

@@ -180,7 +180,9 @@ Plan review
 Second review
 -------------
 
-Each check below quotes the output of ``doc/review_checks.py``. Status is
+Each check below quotes the output of ``doc/review_checks.py``, and S1 also
+the output of ``benches/review/s1_modes.sp`` (both run by
+``make review-checks``). Status is
 "not built yet" where the case holds and its part does not exist, "still
 open (listed)" where the case holds without a chosen fix, and "wrong" where
 the calculation does not support it.
@@ -209,7 +211,14 @@ the calculation does not support it.
        same coupled structure as Triple-Coupled LC Tanks, Section II.A,
        Eq. (1)). At equal Q the upper mode presents 0.54 of the lower mode's
        resistance at the primary, so a margin of 2.3 leaves a loop gain of
-       1.24 at 36.8 GHz. The case holds for the plan.
+       1.24 at 36.8 GHz. An ngspice AC run of the same two resonators at
+       a resonator Q of 15 (``benches/review/s1_modes.sp``) puts the modes at
+       24.0 and 37.0 GHz. It shows that the ratio depends on where the loss
+       sits. With the loss in series with the coils it is 0.37, because the
+       upper mode's opposed coil currents carry more current for the same
+       stored energy. With the loss in parallel it is 0.83. The loop gain at
+       the upper mode is then 0.85 to 1.9 before the core's own roll-off, so
+       the case can hold and only the bench can decide it.
      - The startup bench finds every zero-phase crossing at every code and
        corner and requires a loop gain below one at each unwanted mode. The
        tuning bench adds transients with live code changes in both
