@@ -43,6 +43,7 @@ M1_WIDTH = 160           # M1.a
 M1_SPACE = 180           # M1.b
 M1_WIDE_SPACE = 220      # M1.e
 M1_ENDCAP = 50           # M1.c1
+M1_AREA = 90000          # M1.d, in nm2
 VIA1 = 190               # V1.a
 VIA1_SPACE = 220         # V1.b
 VIA1_ENC = 50            # V1.c1 and Metal2 end enclosure
@@ -54,10 +55,6 @@ PSD_GATE_SPACE = 300     # pSD.j
 NWELL_ACT_ENC = 310      # pSD/NW enclosure of P+Activ, kept at half NW.a
 NWELL_WIDTH = 620        # NW.a
 LATCHUP_TIE = 20000      # LU.b
-
-# source and drain lengths of the kit's device model (z1, z2)
-SD_END = CNT_ACT_ENC + CNT + CNT_GATE_SPACE
-SD_INNER = 2 * CNT_GATE_SPACE + CNT
 
 
 class LayoutError(ValueError):
@@ -71,6 +68,10 @@ def layer(layout, name):
 
 def on_grid(value_nm):
     return value_nm % GRID == 0
+
+
+def grid_up(value_nm):
+    return -(-value_nm // GRID) * GRID
 
 
 def to_nm(value_um, what):

@@ -1,12 +1,13 @@
 """Contact and via arrays."""
 
-from .tech import (CNT, CNT_SPACE, VIA1, VIA1_SPACE, VIA1_ENC, box)
+from .tech import (CNT, CNT_SPACE, GRID, VIA1, VIA1_SPACE, VIA1_ENC, box)
 
 
 def _fit(span, size, space):
     count = max(1, (span + space) // (size + space))
     used = count * size + (count - 1) * space
-    return count, (span - used) // 2
+    # centred, then snapped down to the grid: an off-grid cut breaks the kit's offgrid rule
+    return count, (span - used) // 2 // GRID * GRID
 
 
 def _array(cell, layout, name, x1, y1, x2, y2, size, space):
