@@ -9,7 +9,7 @@ The primitives are a multi-finger `sg13_lv_nmos` and `sg13_lv_pmos`, a
 common-centroid differential pair with dummies, guard rings and substrate-tap
 rings. No kit PCell layout is copied. The first cell built from them is
 `core_pair`, the NMOS pair of the VCO core (2 x 40 um, L = 0.13 um, in
-2.5 um fingers); its design note is in `doc/core_pair.rst`.
+2.5 um fingers); its design note, "Core pair", is in `doc/`.
 
 ## Required tools
 
