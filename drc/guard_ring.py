@@ -79,7 +79,8 @@ def check(gds, top, group):
         diffusion = rings[kind]
         contacted = diffusion.interacting(cont)
         enclosed = kind_gates.inside(_holes(contacted))
-        metal = metal1.interacting(contacted)
+        # metal inside the ring is left out, so a plate over the devices neither opens nor closes it
+        metal = (metal1 - _holes(contacted)).merged().interacting(contacted)
         if enclosed.count() != kind_gates.count():
             left = kind_gates.count() - enclosed.count()
             problems.append(f"{left} of {kind_gates.count()} gates of {group} are not "

@@ -130,3 +130,33 @@ def test_command_line_exit_codes(core_pair_gds, tmp_path):
     garbled.write_bytes(b"not a layout at all")
     bad = run([python(), script, str(garbled), "--top", "core_pair", "--group", "core_pair"])
     assert bad.returncode != 0 and "FAIL" in bad.stdout
+
+
+def test_metal_over_gates_joined_to_the_ring_still_passes(tmp_path):
+    layout, cell = core_pair.build()
+    # a vss plate over the whole row, merged with the ring's Metal1
+    ring = _ring_sides(layout, cell).bbox()
+    cell.shapes(tech.layer(layout, "Metal1")).insert(
+        kdb.Box(ring.left, -200, ring.right, 2700))
+    assert guard.check(_write(layout, tmp_path), "core_pair", "core_pair") == []
+
+
+def test_metal_detour_outside_the_ring_closes_it(tmp_path):
+    layout, cell = core_pair.build()
+    ring = _ring_sides(layout, cell).bbox()
+    x = ring.center().x
+    _cut(layout, cell, ["Metal1"], x)
+    # a bridge round the slot, drawn off the diffusion below the ring
+    cell.shapes(tech.layer(layout, "Metal1")).insert(
+        kdb.Box(x - 1000, ring.bottom - 800, x + 1000, ring.bottom))
+    assert guard.check(_write(layout, tmp_path), "core_pair", "core_pair") == []
+
+
+def test_metal_plate_inside_does_not_close_a_cut_ring(tmp_path):
+    layout, cell = core_pair.build()
+    ring = _ring_sides(layout, cell).bbox()
+    _cut(layout, cell, ["Metal1"], ring.center().x)
+    cell.shapes(tech.layer(layout, "Metal1")).insert(
+        kdb.Box(ring.left, -200, ring.right, 2700))
+    problems = guard.check(_write(layout, tmp_path), "core_pair", "core_pair")
+    assert problems and "Metal1" in problems[0]
