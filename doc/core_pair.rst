@@ -72,7 +72,8 @@ The project's own checks read the drawn shapes back. ``drc/guard_ring.py``
 (``make check-guard-ring``) fails unless every gate of the named cell lies
 inside a closed, contacted tap ring of the right type with closed Metal1.
 ``livtank.layout.inspect.pair_balance`` traces each gate net from its label
-through Metal2, Via1, Metal1, the contacts and the poly, and compares the gate
-area and centroid of the two sides. On ``core_pair`` both sides have
+down the metal stack, through the contacts and the poly, and compares the gate
+area and centroid of the two sides. It fails if the two gates turn out to be
+one net. On ``core_pair`` both sides have
 5.2 um\ :sup:`2` of gate and the centroids coincide (pytest
 ``tests/test_balance.py``).

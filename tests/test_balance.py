@@ -1,5 +1,7 @@
+import klayout.db as kdb
 import pytest
 
+from livtank.layout import tech
 from livtank.layout.inspect import InspectError, check_balance, pair_balance
 from livtank.layout.pair import PairSpec, draw_pair
 
@@ -90,3 +92,44 @@ def test_missing_cell_fails(core_pair_gds):
 def test_missing_net_fails(core_pair_gds):
     with pytest.raises(InspectError, match="no gates on net"):
         pair_balance(core_pair_gds, "core_pair", side_b="gz")
+
+
+def test_labels_on_upper_metal_are_traced(tmp_path):
+    layout = new_layout()
+    cell = draw_pair(layout, "pair", PairSpec(2.5, 8, 0.13), nets=("p", "q"))
+    # gate A's bus reached from Metal3 through one Via2, labelled there as ga
+    bus = [shape.box for shape in cell.shapes(tech.layer(layout, "Metal2.pin")).each()
+           if shape.is_box()]
+    label = [shape.text.string for shape in cell.shapes(tech.layer(layout, "Metal2.pin")).each()
+             if shape.is_text()]
+    gate_bus = bus[label.index("gp")]
+    x, y = gate_bus.center().x, gate_bus.center().y
+    for name, half in (("Via2", 95), ("Metal3", 400)):
+        cell.shapes(tech.layer(layout, name)).insert(kdb.Box(x - half, y - half, x + half, y + half))
+    cell.shapes(tech.layer(layout, "Metal3.pin")).insert(kdb.Text("ga", x, y))
+    cell.shapes(tech.layer(layout, "Metal3.pin")).insert(kdb.Box(x - 400, y - 400, x + 400, y + 400))
+    path = tmp_path / "upper.gds"
+    layout.write(str(path))
+    balance = pair_balance(path, "pair", side_a="ga", side_b="gq")
+    assert check_balance(balance, OFFSET_LIMIT_NM, AREA_LIMIT_PCT) == []
+
+
+def test_shorted_gates_fail(tmp_path):
+    layout = new_layout()
+    cell = draw_pair(layout, "pair", PairSpec(2.5, 8, 0.13))
+    pins = list(cell.shapes(tech.layer(layout, "Metal2.pin")).each())
+    spans = [shape.box for shape in pins if shape.is_box()]
+    names = [shape.text.string for shape in pins if shape.is_text()]
+    buses = {name: spans[names.index(name)] for name in ("ga", "gb")}
+    # a Metal3 strap across both gate buses, with a Via2 onto each
+    x = buses["ga"].center().x
+    low = min(bus.bottom for bus in buses.values())
+    high = max(bus.top for bus in buses.values())
+    cell.shapes(tech.layer(layout, "Metal3")).insert(kdb.Box(x - 200, low, x + 200, high))
+    for bus in buses.values():
+        y = bus.center().y
+        cell.shapes(tech.layer(layout, "Via2")).insert(kdb.Box(x - 95, y - 95, x + 95, y + 95))
+    path = tmp_path / "shorted.gds"
+    layout.write(str(path))
+    with pytest.raises(InspectError, match="ga and gb are one net"):
+        pair_balance(path, "pair")

@@ -36,23 +36,23 @@ def gates_by_net(layout, cell):
     activ = drawn("Activ")
     poly = drawn("GatPoly")
     cont = drawn("Cont")
-    metal1 = drawn("Metal1")
-    via1 = drawn("Via1")
-    metal2 = drawn("Metal2")
-    labels1 = l2n.make_text_layer(tech.layer(layout, "Metal1.pin"), "m1_labels")
-    labels2 = l2n.make_text_layer(tech.layer(layout, "Metal2.pin"), "m2_labels")
     diffusion = activ - poly
     l2n.register(diffusion, "diffusion")
-
-    for layer in (poly, diffusion, cont, metal1, via1, metal2):
+    for layer in (poly, diffusion, cont):
         l2n.connect(layer)
     l2n.connect(poly, cont)
     l2n.connect(diffusion, cont)
-    l2n.connect(cont, metal1)
-    l2n.connect(metal1, via1)
-    l2n.connect(via1, metal2)
-    l2n.connect(metal1, labels1)
-    l2n.connect(metal2, labels2)
+
+    # the metal stack, with the port labels on each metal's pin layer
+    below = cont
+    for name in tech.METAL_STACK:
+        layer = drawn(name)
+        l2n.connect(layer)
+        l2n.connect(below, layer)
+        if "Via" not in name:
+            labels = l2n.make_text_layer(tech.layer(layout, f"{name}.pin"), f"{name}_labels")
+            l2n.connect(layer, labels)
+        below = layer
     l2n.extract_netlist()
 
     result = {}
@@ -88,15 +88,24 @@ def centroid(region):
     return area, sx / area, sy / area
 
 
+def _net_of(gates, label):
+    """The extracted net that carries `label`; a net may carry several labels."""
+    names = [name for name in gates if label in name.split(",")]
+    return names[0] if names else None
+
+
 def pair_balance(gds, top, side_a="ga", side_b="gb"):
     """Gate areas and centroids of the two halves of a pair, read from the GDS."""
     layout, cell = read(gds, top)
     gates = gates_by_net(layout, cell)
-    missing = [net for net in (side_a, side_b) if net not in gates]
+    nets = {label: _net_of(gates, label) for label in (side_a, side_b)}
+    missing = [label for label, net in nets.items() if net is None]
     if missing:
         raise InspectError(f"{top}: no gates on net {', '.join(missing)}")
-    area_a, xa, ya = centroid(gates[side_a])
-    area_b, xb, yb = centroid(gates[side_b])
+    if nets[side_a] == nets[side_b]:
+        raise InspectError(f"{top}: {side_a} and {side_b} are one net ({nets[side_a]})")
+    area_a, xa, ya = centroid(gates[nets[side_a]])
+    area_b, xb, yb = centroid(gates[nets[side_b]])
     return {
         "area_a_um2": area_a * 1e-6,
         "area_b_um2": area_b * 1e-6,

@@ -19,8 +19,27 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "TopMetal2.pin": (134, 2),
     "prBoundary": (189, 4),
 }
+
+# metals from the bottom, each followed by the via above it
+METAL_STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+               "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 # device limits of sg13_lv_nmos and sg13_lv_pmos (kit PCell and model ranges)
 MOS_W_MIN = 150
