@@ -78,9 +78,10 @@ def check(gds, top, group):
             continue
         diffusion = rings[kind]
         contacted = diffusion.interacting(cont)
-        enclosed = kind_gates.inside(_holes(contacted))
+        interior = _holes(contacted)
+        enclosed = kind_gates.inside(interior)
         # metal inside the ring is left out, so a plate over the devices neither opens nor closes it
-        metal = (metal1 - _holes(contacted)).merged().interacting(contacted)
+        metal = (metal1 - interior).merged().interacting(contacted)
         if enclosed.count() != kind_gates.count():
             left = kind_gates.count() - enclosed.count()
             problems.append(f"{left} of {kind_gates.count()} gates of {group} are not "

@@ -94,15 +94,19 @@ def test_missing_net_fails(core_pair_gds):
         pair_balance(core_pair_gds, "core_pair", side_b="gz")
 
 
+def _pin(layout, cell, name):
+    """The Metal2 pin box that carries label `name`."""
+    pins = list(cell.shapes(tech.layer(layout, "Metal2.pin")).each())
+    boxes = [shape.box for shape in pins if shape.is_box()]
+    names = [shape.text.string for shape in pins if shape.is_text()]
+    return boxes[names.index(name)]
+
+
 def test_labels_on_upper_metal_are_traced(tmp_path):
     layout = new_layout()
     cell = draw_pair(layout, "pair", PairSpec(2.5, 8, 0.13), nets=("p", "q"))
     # gate A's bus reached from Metal3 through one Via2, labelled there as ga
-    bus = [shape.box for shape in cell.shapes(tech.layer(layout, "Metal2.pin")).each()
-           if shape.is_box()]
-    label = [shape.text.string for shape in cell.shapes(tech.layer(layout, "Metal2.pin")).each()
-             if shape.is_text()]
-    gate_bus = bus[label.index("gp")]
+    gate_bus = _pin(layout, cell, "gp")
     x, y = gate_bus.center().x, gate_bus.center().y
     for name, half in (("Via2", 95), ("Metal3", 400)):
         cell.shapes(tech.layer(layout, name)).insert(kdb.Box(x - half, y - half, x + half, y + half))
@@ -117,10 +121,7 @@ def test_labels_on_upper_metal_are_traced(tmp_path):
 def test_shorted_gates_fail(tmp_path):
     layout = new_layout()
     cell = draw_pair(layout, "pair", PairSpec(2.5, 8, 0.13))
-    pins = list(cell.shapes(tech.layer(layout, "Metal2.pin")).each())
-    spans = [shape.box for shape in pins if shape.is_box()]
-    names = [shape.text.string for shape in pins if shape.is_text()]
-    buses = {name: spans[names.index(name)] for name in ("ga", "gb")}
+    buses = {name: _pin(layout, cell, name) for name in ("ga", "gb")}
     # a Metal3 strap across both gate buses, with a Via2 onto each
     x = buses["ga"].center().x
     low = min(bus.bottom for bus in buses.values())

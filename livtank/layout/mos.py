@@ -76,7 +76,7 @@ class Mos:
             return tech.CNT_ACT_ENC + tech.GAT_ACT_SPACE
         return tech.CNT_GATE_SPACE
 
-    # source and drain lengths of the kit's device model (z1, z2)
+    # source and drain lengths; the model's z1 and z2 where a finger holds its contact
     @property
     def sd_end(self):
         return tech.CNT_ACT_ENC + tech.CNT + self.gate_space
