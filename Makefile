@@ -4,18 +4,31 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 CELLS := core_pair
 
+# the build imports livtank from this tree, never from an installed copy
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all gds netlists check-guard-ring review-checks signoff test pytest clean
+.PHONY: all gds netlists setup check-guard-ring tank-check tank-figures review-checks \
+	signoff test pytest clean
 
 all: gds netlists check-guard-ring
 
 gds: $(GDS)
 netlists: $(NETLISTS)
+
+# system packages where missing, then the Python package and its dependencies
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml scripts/setup-system.sh
+	bash scripts/setup-system.sh
+	$(PYTHON) -m pip install -q -e ".[test,doc]"
+	@mkdir -p $(@D)
+	touch $@
 
 build/gds/%.gds: livtank/cells/%.py $(wildcard livtank/layout/*.py)
 	@mkdir -p $(@D)
@@ -31,13 +44,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 check-guard-ring: build/gds/core_pair.gds
 	$(PYTHON) drc/guard_ring.py $< --top core_pair --group core_pair
 
+tank-check:
+	$(PYTHON) -m livtank.tank_ngspice tests/cases/tank_points.csv --workdir build/tank
+
+tank-figures:
+	$(PYTHON) doc/tank_figures.py
+
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: setup all
 	signoff run signoff/vco.toml
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vco.toml
 

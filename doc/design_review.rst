@@ -1,14 +1,16 @@
 Design review
 =============
 
-This table tracks the findings of the plan review (R1 to R10) and the cases
-of a second review of the plan (S1 to S6). Each entry gives the case that
-fails, how much it matters, the fix now in the plan, and the test or run that
-will show it gone. So far only the core NMOS pair ``core_pair`` is built
-(layout, schematic, and signoff DRC, LVS and extraction) together with the
-guard-ring rule check, so every test below waits for a part that does not
-exist yet and is marked pending. Each pending part also has its row in
-``signoff/pending``.
+These tables track the findings of the plan review (R1 to R10), the cases of
+a second review of the plan (S1 to S6), and the findings of two later reviews,
+one of the next work items and one of the helper pair (R11 to R22). Each entry
+gives the case that fails, how much it matters, the fix now in the plan, and
+the test or run that will show it gone. So far the core NMOS pair
+``core_pair`` is built (layout, schematic, and signoff DRC, LVS and
+extraction) together with the guard-ring rule check. The passivity bound of
+R12 is covered by the tank analysis (``livtank.tank``) and its tests. Every
+other test below waits for a part that does not exist yet and is marked
+pending. Each pending part also has its row in ``signoff/pending``.
 
 The second review's cases were found by reading the plan, and none of the
 blocks they concern can be simulated yet. We therefore checked each one with
@@ -326,3 +328,253 @@ the calculation does not support it.
        every lv device at ff_cold and fails above 1.6 V.
      - Tuning bench at ff_cold. Pending (``vco_core``, tuning bench).
      - Not built yet.
+
+Review of the next work items
+-----------------------------
+
+After the first cells were built, the plan and its next five work items (tank
+analysis, design study, varactor and bank unit, mirror and spiral, triple
+coil) were reviewed again by one reviewer, with the requirements and the
+earlier findings at hand. The reviewer also had kit figures measured at that
+stage (switch Ron Coff, varactor Q with and without rfmode, gm of the 40 um
+pair at ss_hot, and a field-solver run of coil loops). The figures below are
+the review's, taken from those runs and from its estimates. Every finding of
+this review and of the helper-pair review except R12 stays on the signoff
+pending list under its key (``livtank:review:R11`` and
+``livtank:review:R13`` to ``livtank:review:R22``) until its test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - With Le from source to ground and a fixed centre-tap bias, nothing
+       sets the average current once the core oscillates. The review found
+       that at ss_hot (gm/I about 6.2 /V) a gate swing of 0.6 V per side
+       raises the average current to 1.27 to 1.44 times its quiescent value.
+       The 2 x 1.8 mA of R6 then becomes 4.6 to 5.2 mA before the bias
+       branches, and 7 to 9.5 mA at the 1.2 V swing assumed in S6. The source
+       falls below ground by half the gate swing and forward-biases its
+       junction. A linear prediction gives 3.6 mA and passes.
+     - Blocks the core current row.
+     - A saturated current source is placed behind Le, where its headroom
+       binds only at start-up, or an amplitude control holds the swing. The
+       study reads current and swing from a settled transient at ff_cold.
+       The stress record of S6 adds Vsb, Vdb and Vgb (forward-biased
+       junctions) to Vgs, Vgd and Vds.
+     - The design study's settled transient at ff_cold, and later
+       ``startup.core_ma`` at ff_cold. Pending (design study, ``vco_core``,
+       startup bench).
+   * - R12
+     - In the paper's form (off-diagonal terms of -jwM, Triple-Coupled LC
+       Tanks, Section II.A, Eq. (1)) with one k for all three couplings, as
+       in Section II.B, the coupling matrix has the eigenvalues 1 - 2k and
+       1 + k (twice). It is therefore not positive definite from k = 0.5 up.
+       The tank-analysis item asked for a sweep to 0.9 in both signs and for
+       non-positive-definite matrices to be refused, so it could not pass.
+       Easing the check would let the ngspice check agree on a network that
+       is not passive. With k12 = k13 = k, passivity needs
+       2 k\ :sup:`2` < 1 + k23.
+     - Blocked the tank analysis.
+     - Every sweep states k23. The reproduction of the paper evaluates
+       Eq. (2) and Eq. (8) to (10) over the paper's range, marks each point
+       outside the passive set, and says where and why. The design path
+       refuses such a matrix, and the study varies k only inside the
+       passive set.
+     - ``livtank.tank`` refuses a coupling matrix that is not positive
+       definite on its design path. The passive-bound tests in
+       ``tests/test_tank.py`` check the bound just inside and just outside,
+       and the tank-analysis tables of the tank study mark every point that
+       is not passive.
+   * - R13
+     - From ss_hot to ff_cold the coil resistance falls by a factor of about
+       1.5, and the floating switch's Ron Coff from 0.30 to 0.16 ps. Tank Q
+       rises about 1.45 times, and a margin budgeted at 2.3 at ss_hot becomes
+       3.3 or more at ff_cold. With the ratio of 0.37 to 0.83 between the
+       upper and the wanted mode's resistance found under S1, the review puts
+       the upper mode's loop gain at 1.2 to 2.8. The fix of S1 only detects
+       this.
+     - Blocks the specification.
+     - The study budgets the upper mode at ff_cold at every code. The design
+       holds its loop gain below one with a mode-selective element, stated
+       with numbers. The candidates are a drain network whose boost falls
+       above 30 GHz, damping that acts on the upper mode, or a bias that
+       narrows the spread of the margin over the corners.
+     - The design study's upper-mode table at ff_cold, and later the startup
+       bench's check of every zero-phase crossing. Pending (design study,
+       ``vco_core``, ``tank_coil``, startup bench).
+   * - R14
+     - The study was to fix k12, k13, k23 and the bank split from a
+       description of the winding, and the coil model was to follow two
+       items later, after the bank units were signed off. In the review's
+       field-solver run, two concentric one-turn TopMetal2 loops 7 um apart
+       reach k = 0.42. A lossless solve with a Cs ratio of 2.5 gives the
+       secondaries 16.5 % of frequency span at k = 0.6 but only 10.2 % at
+       k = 0.42. The primary bank must then switch 2.1 times the
+       capacitance, and the bit split, unit count, bank loss and varactor
+       size all change.
+     - Serious rework.
+     - The coil primitives, their lumped model and the field-solver route
+       come before the study, which takes k, L and Q from drawn candidate
+       windings. The bank units are drawn only after the study.
+     - The coil work's table of agreement between the lumped model and the
+       field solver, and the study's coil targets met by a drawn winding.
+       Pending (spiral and triple-coil primitives, coil model, field-solver
+       route, design study).
+   * - R15
+     - With the fix of R7 the review counts about 94 CPU-minutes, or
+       47 minutes on 2 cores, before the tuning bench (816 transients of
+       about 2 s, 27 CPU-minutes), a coil-spacing fault that repeats it, DRC,
+       LVS, extraction and the Python checks. Together they exceed
+       60 minutes. Timing on the 8-core machine hides this.
+     - Process risk.
+     - The CI budget is counted in CPU-minutes, at most 90 with the serial
+       steps included, and measured once with the run pinned to two CPUs.
+       Each fault runs only the code and corner that it needs. The ISF
+       impulses are injected one after another inside one settled
+       transient.
+     - A CI run pinned to two CPUs, with its time kept in the docs. Pending
+       (benches, CI budget).
+   * - R16
+     - The coil model follows the drawing, so a patched copy is consistent
+       with itself. By the review's estimate a change of 0.02 in k moves
+       f_low by about 190 MHz, while ``band_low`` has about 1.1 GHz of slack
+       at tt. The coil's signoff LVS is a 'tool:' row, so no signoff check
+       fails and the fault stays uncaught.
+     - Process risk.
+     - The fault's command is the project's coil LVS, which compares the
+       drawn winding's geometry with the schematic's coil instance and must
+       fail.
+     - The coil-spacing fault entry with its command and the words it must
+       print. Pending (project LVS deck, ``tank_coil``, coil model).
+   * - R17
+     - If the extracted netlist keeps only W, L and the finger count, the
+       spec benches see the varactor at a Q near 900 instead of 13 to 14.
+       The review found that with the varactor at 7 to 9 % of the tank
+       capacitance a true tank Q of 12 reads 12.8 to 13, and
+       ``startup.gm_ratio_min`` reads 7 to 8 % high, so a true 1.87 reads
+       as 2.0.
+     - An optimistic signed-off margin.
+     - The study decides from runs with and without rfmode=1 which devices
+       need it at 24 GHz (varactors, switches, the pair). Each cell that
+       holds such a device is checked for the option in its extracted
+       netlist. Where it is lost, the cell is signed off on the project's
+       extraction with the option, or a 'tool:' row says so and the
+       difference is carried in the margin and noise budgets.
+     - The varactor cell's extracted netlist and its Q bench. Pending
+       (varactor segment, its Q bench, design study).
+
+Review of the helper pair
+-------------------------
+
+The independent budgets found the Colpitts alone short of negative
+conductance at 24 GHz, and the plan took a small cross-coupled NMOS helper
+pair across the primary as the candidate remedy. One reviewer, given the
+requirements, the plan and the budgets' figures, reviewed that change. The
+margins, currents and frequencies below come from those budgets and the
+review's estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The helper's gates and drains sit on the primary ends, so its 1.9 mA
+       flows through Lp from the centre tap, which the plan fed as a replica
+       gate bias. At ss_hot the tap sits near 0.8 to 1.0 V on a 1.08 V
+       supply. A resistive feed takes 0.19 V per 100 ohm off the core's gate
+       bias and off the current source's headroom. A helper with its source
+       grounded through a capacitor returns about 1 mA at 2f0 through the
+       tap, which the review puts at 15 to 60 mV at 48 GHz on the gates for
+       50 to 100 pH of feed.
+     - Blocks bias and start-up at the slow corners.
+     - If the helper stays, the tap is supplied by a low-dropout PMOS
+       regulator referenced to the replica. Its dropout is checked at ss_hot
+       and at the slow, cold, 1.08 V crossing, its current is counted in
+       the core current, and a cmim decouples the tap at the coil. The
+       helper gets a tail of its own with its headroom checked.
+     - The core study's DC stack with the helper at ss_hot and at the slow,
+       cold, 1.08 V crossing. Pending (core study, helper, ``vco_bias``).
+   * - R19
+     - A switching pair adds a noise factor of 4 gamma I R / (pi V0). The
+       review takes 1.9 mA, R of 1.6 to 2.2 kohm and V0 of 0.6 to 1.2 V and
+       gets 2.2 to 5.9, which puts the tt mid-code phase noise at -95.6 to
+       -98.8 dBc/Hz. With gates and drains at the tap's DC level the helper
+       enters triode beyond about 0.2 V of swing per side. The sampled ISF
+       of R7 takes 16 phases over the Colpitts conduction window and misses
+       the helper, which injects near the zero crossings.
+     - Blocks the phase-noise row.
+     - The helper's noise factor is budgeted before the helper is kept (a
+       factor of 0.5 allows about 0.3 mA). Its common source is filtered at
+       2f0, the pnoise bench prints its share against a limit, and the ISF
+       phases are spread over both conduction windows.
+     - The core study's noise table, and later the helper's share in the
+       pnoise bench. Pending (core study, ``vco_core``, pnoise bench).
+   * - R20
+     - The review's budget gives a margin at ff_cold of 2.2 to 2.7 times
+       that at ss_hot, where R13 took 1.45. The helper's gain has hardly
+       fallen by 37 GHz, and its share alone holds the upper mode's loop
+       gain at 0.3 to 1.3 at ff_cold. The drain network's roll-off acts on
+       the Colpitts only.
+     - Blocks the specification at ff_cold.
+     - The helper's gain at 37 GHz enters the upper-mode table of R13 at
+       every code at ff_cold. Its tail is biased from a source that falls
+       at the fast and cold corners, or the upper mode is damped at the
+       primary. The startup bench checks every zero-phase crossing with the
+       helper in place.
+     - The design study's upper-mode table at ff_cold with the helper, and
+       later the startup bench's check of every zero-phase crossing.
+       Pending (design study, ``vco_core``, startup bench).
+   * - R21
+     - The helper point reaches 2.09 at ss_hot, below the plan's 2.3, and
+       that figure may read 7 to 8 % high (R17). A core of 2.8 mA and a
+       helper of 1.9 mA use the whole 4.7 mA that R6 meant to include the
+       bias branches. At ss_hot the upper band edge clears 25.5 GHz by
+       10 MHz, which is about 0.1 fF per side. The helper adds about 2.5 fF
+       per um of width per side, and its cross wiring adds more. The drain
+       network moves the frequency by about 25 MHz per 1 % of Colpitts gm.
+     - Blocks the core current, start-up margin or upper band-edge row at
+       ss_hot.
+     - The helper is sized in the design study, with its capacitance,
+       current, noise and upper-mode gain in one table at every code and
+       corner, and the band edges from settled transients. The remaining
+       margin is sought in coil Q and in less fixed capacitance at the
+       primary. If that is not enough, the rows stand unmet after analysis.
+     - The design study's helper table. Pending (design study).
+   * - R22
+     - With the helper carrying part of the margin, a core pair halved in
+       width still reads 1.9 to 2.8 at tt and fails only at ss_hot, so the
+       fault passes when it runs at tt. The figure also had three meanings
+       in the plan:
+
+       * 1/k with every NMOS scaled, bank switches included, which books
+         switch loss as missing gm
+       * the loop gain at the zero-phase point of the nominal gm
+         (26.15 GHz, where the scaled loop oscillates at 24.51 GHz)
+       * the bias lowered with the helper left on
+     - A required fault could pass.
+     - One definition is used everywhere. The gm, gmb and gds of the core
+       pair and the helper alone are scaled by k, switches and varactors
+       stay at their operating point, and the figure is 1/k where the
+       scaled loop first oscillates. The second method lowers iref, so that
+       both pairs scale together. The core-width fault runs at ss_hot and
+       code 15.
+     - ``startup.gm_ratio_min`` under that definition, and the core-width
+       fault at ss_hot and code 15. Pending (startup bench, ``vco_core``,
+       core-width fault).
+
+The review also noted that the helper in the budget looks weak for its size.
+A 16 um helper at 0.95 mA has a gm near 6 mS and should by the review's
+estimate give a margin of about 2.5 at ss_hot on its own. The two independent
+budgets must therefore be reconciled before the helper is sized, and the plan
+makes this the first step of the core study.

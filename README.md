@@ -11,6 +11,12 @@ rings. No kit PCell layout is copied. The first cell built from them is
 `core_pair`, the NMOS pair of the VCO core (2 x 40 um, L = 0.13 um, in
 2.5 um fingers); its design note, "Core pair", is in `doc/`.
 
+`livtank.tank` gives the input impedance of the triple-coupled tank from
+Eq. (2) of "Triple-Coupled LC Tanks" exactly and from its simplified
+Eq. (8) to (10), with a signed coupling matrix. It is compared with an
+ngspice AC run of three K-coupled coils, and the design note "Tank analysis"
+in `doc/` reproduces the paper's curves.
+
 ## Required tools
 
 - `signoff`, the project's sign-off command. Only a run whose last line is
@@ -20,43 +26,37 @@ rings. No kit PCell layout is copied. The first cell built from them is
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.10 or newer.
 
-## Set-up
+## Set-up, build and tests
 
-On a fresh Debian machine, from the repository root:
-
-```
-bash scripts/setup-system.sh
-python3 -m pip install -e ".[test]"
-```
-
-## Build and sign off
+On a fresh Debian machine, from the repository root, two commands do
+everything:
 
 ```
-make signoff
+make signoff    # the main job: build and sign off the VCO
+make test       # the tests: build, pytest and the whole sign-off
 ```
 
-This builds every layout into `build/gds/` and every netlist into
-`build/xschem/` from source, runs the guard-ring rule, and then
-`signoff run signoff/vco.toml`. Figures and logs land in
-`build/signoff/vco/`.
+Both first install what they use: the missing system packages through
+`scripts/setup-system.sh` and the Python package with its dependencies
+(`pip install -e ".[test,doc]"`). The build then writes every layout into
+`build/gds/` and every netlist into `build/xschem/` from source, runs the
+guard-ring rule and `signoff run signoff/vco.toml`. Figures and logs land in
+`build/signoff/vco/`. CI calls `make test` through `.ci/run`, which also
+prints `signoff/pending`.
 
-## Tests
-
-```
-make test
-```
-
-It runs the build, pytest and the whole sign-off. CI calls it through
-`.ci/run`, which also prints `signoff/pending`.
+Other targets: `make tank-check` compares `livtank.tank` with ngspice at the
+fixed points in `tests/cases/tank_points.csv`, and `make tank-figures`
+remakes the tank study's tables and plots in `doc/tank/`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `livtank/layout/` | primitives: devices, pair, rings, vias, layout read-back |
+| `livtank/tank.py`, `livtank/tank_ngspice.py` | tank analysis and its ngspice check |
 | `livtank/cells/` | one generator per cell |
 | `xschem/` | schematics and symbols, netlisted by `make` |
 | `drc/` | the project's guard-ring rule |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml`, `pending` |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` from elsewhere, `faults/` planted faults |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, the tank study and its generated `doc/tank/` |
