@@ -102,10 +102,8 @@ def record(label, row):
 
 
 def evaluate(name, workdir):
-    labelled = SWEEPS[name]()
-    table = rows([point for _, point in labelled],
-                 simulate([point for _, point in labelled], Path(workdir) / name))
-    return [label for label, _ in labelled], table
+    labels, points = zip(*SWEEPS[name]())
+    return list(labels), rows(points, simulate(points, Path(workdir) / name))
 
 
 def write_table(path, labels, table):

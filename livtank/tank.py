@@ -124,11 +124,11 @@ def _frequency(f):
     return f
 
 
-def _mutuals(tank, coupling):
-    """M12, M13, M23 in ngspice's sign."""
-    return (coupling.k12 * math.sqrt(tank.lp * tank.ls1),
-            coupling.k13 * math.sqrt(tank.lp * tank.ls2),
-            coupling.k23 * math.sqrt(tank.ls1 * tank.ls2))
+def _paper_mutuals(tank, coupling):
+    """M12, M13, M23 in the paper's sign, which is ngspice's negated."""
+    return (-coupling.k12 * math.sqrt(tank.lp * tank.ls1),
+            -coupling.k13 * math.sqrt(tank.lp * tank.ls2),
+            -coupling.k23 * math.sqrt(tank.ls1 * tank.ls2))
 
 
 def _checked(tank, coupling, f, passive_only):
@@ -148,8 +148,7 @@ def exact(tank, coupling, f, passive_only=True):
     too, for the paper's own sweeps.
     """
     w = 2 * np.pi * _checked(tank, coupling, f, passive_only)
-    # the paper's sign
-    m12, m13, m23 = (-m for m in _mutuals(tank, coupling))
+    m12, m13, m23 = _paper_mutuals(tank, coupling)
     p = tank.rp + 1j * w * tank.lp
     s1 = tank.rs1 + 1j * w * tank.ls1 + 1 / (1j * w * tank.cs1)
     s2 = tank.rs2 + 1j * w * tank.ls2 + 1 / (1j * w * tank.cs2)
@@ -165,8 +164,7 @@ def simplified(tank, coupling, f, passive_only=True):
     keeps its own inductances.
     """
     w = 2 * np.pi * _checked(tank, coupling, f, passive_only)
-    # the paper's sign
-    m12, m13, m23 = (-m for m in _mutuals(tank, coupling))
+    m12, m13, m23 = _paper_mutuals(tank, coupling)
     rs = (tank.rs1 + tank.rs2) / 2
     lsc = (w * tank.ls1 - 1 / (w * tank.cs1) + w * tank.ls2 - 1 / (w * tank.cs2)) / 2
     m1 = w**2 * (m12**2 + m13**2)

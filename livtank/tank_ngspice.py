@@ -152,8 +152,9 @@ def simulate(points, workdir, ngspice="ngspice"):
                                 text=True, timeout=HANG_GUARD_S, check=False)
     except subprocess.TimeoutExpired:
         raise CheckError(f"ngspice did not finish within {HANG_GUARD_S} s") from None
-    (workdir / "tank.out").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
+    output = result.stdout + result.stderr
+    (workdir / "tank.out").write_text(output)
+    errors = [line for line in output.splitlines() if "error" in line.lower()]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
         raise CheckError(f"ngspice failed: {detail}")
