@@ -13,10 +13,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all gds netlists setup check-guard-ring tank-check tank-figures review-checks \
-	signoff test pytest clean
+.PHONY: all gds netlists coils setup check-guard-ring tank-check tank-figures review-checks \
+	coil-check coil-em coil-figures spiral-lvs signoff test pytest clean
 
-all: gds netlists check-guard-ring
+all: gds netlists coils check-guard-ring
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -40,6 +40,32 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	rm -f $@
 	$(XSCHEM) $(XSCHEM_FLAGS) -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt $* ' $@
+
+# triple-coil candidates and their lumped models
+coils: build/coils/stamp
+
+build/coils/stamp: livtank/cells/coil_candidates.py livtank/coil.py $(wildcard livtank/layout/*.py)
+	@mkdir -p $(@D)
+	$(PYTHON) -m livtank.cells.coil_candidates $(@D)
+	touch $@
+
+coil-figures:
+	$(PYTHON) doc/coil_figures.py
+
+# the kit's LVS deck on our spiral, drawn as inductor2 and inductor3
+spiral-lvs:
+	$(PYTHON) scripts/spiral_lvs.py
+
+# lumped model against the committed field-solver report
+coil-check:
+	$(PYTHON) -m livtank.coil_check doc/coil_em/surface.toml doc/coil_em/volume.toml
+
+# field solver on every candidate, outside CI: pip install -e ".[em]" first
+coil-em:
+	$(PYTHON) scripts/coil_em_candidates.py doc/coil_em/surface.toml --work build/coil_em/cand \
+		--conductor surface --mesh 2
+	$(PYTHON) scripts/coil_em_candidates.py doc/coil_em/volume.toml --work build/coil_em/cand \
+		--conductor volume --mesh 3 --only coil_concentric
 
 check-guard-ring: build/gds/core_pair.gds
 	$(PYTHON) drc/guard_ring.py $< --top core_pair --group core_pair

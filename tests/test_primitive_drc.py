@@ -1,12 +1,8 @@
 """The kit's KLayout DRC deck on small cells drawn with each primitive."""
 
 import os
-import subprocess
-import sys
-import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -15,14 +11,8 @@ from livtank.layout.mos import Mos
 from livtank.layout.rings import guard_ring, substrate_tap_ring
 from livtank.layout.tech import box
 
-from conftest import need, new_layout
-
-DECK = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
-RUN_TIMEOUT = 300
-
-# Main and extra rules, as signoff runs them. Density is left out because it only
-# applies to finished tiles.
-DECK_OPTIONS = ["--mp=1", "--density_thr=1", "--no_density"]
+from conftest import new_layout
+from kit_drc import run_deck
 
 # one rule from each deck, to prove both ran
 RULES_THAT_MUST_BE_LISTED = ("Act.b", "Cnt.g")
@@ -69,53 +59,12 @@ CELLS = {draw.__name__: draw for draw in
          (nmos_four, pmos_four, substrate_tap, nmos_narrow, pmos_narrow, nmos_activ_fault)}
 
 
-def _violations(report):
-    """Marker count by rule name in a KLayout report database."""
-    try:
-        root = ElementTree.parse(report).getroot()
-    except ElementTree.ParseError as error:
-        pytest.fail(f"{report.name} is not a report database: {error}")
-    categories = root.find("categories")
-    items = root.find("items")
-    assert root.tag == "report-database" and categories is not None and items is not None, \
-        f"{report.name} lacks categories or items"
-    listed = {category.findtext("name", "").strip("'") for category in categories.iter("category")}
-    missing = [rule for rule in RULES_THAT_MUST_BE_LISTED if rule not in listed]
-    assert not missing, f"{report.name} lists no {', '.join(missing)}: a deck did not run"
-    return Counter(item.findtext("category", "").strip("'") for item in items.findall("item"))
-
-
 def _check(folder, name):
-    """Run the deck on folder/NAME.gds and return its violations."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    assert pdk_root, "PDK_ROOT is not set"
-    deck = Path(pdk_root) / DECK
-    assert deck.is_file(), f"no DRC runner at $PDK_ROOT/{DECK}"
-    need("klayout")
-    python = os.environ.get("PYTHON_EXE") or sys.executable
-
-    # klayout keeps its settings under HOME, so each run gets its own folder as HOME
-    env = dict(os.environ, HOME=str(folder), PYTHONDONTWRITEBYTECODE="1")
-    gds = folder / f"{name}.gds"
-    run_dir = folder / "drc"
-    log = folder / "run_drc.log"
-    with log.open("w") as output:
-        completed = subprocess.run(
-            [python, str(deck), f"--path={gds}", f"--run_dir={run_dir}",
-             f"--topcell={name}", *DECK_OPTIONS],
-            cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT,
-            timeout=RUN_TIMEOUT, check=False)
-
-    tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
-    assert completed.returncode in (0, 1), \
-        f"run_drc.py exited {completed.returncode}:\n{tail}"
-    report = run_dir / f"{name}_{name}_full.lyrdb"
-    assert report.is_file(), f"run_drc.py wrote no {report.name}:\n{tail}"
-    violations = _violations(report)
-    assert bool(violations) == (completed.returncode == 1), \
-        f"run_drc.py exited {completed.returncode} but {report.name} holds " \
-        f"{sum(violations.values())} markers:\n{tail}"
-    return violations
+    """Markers by rule of the deck's run on folder/NAME.gds."""
+    found = Counter()
+    for (_, rule), count in run_deck(folder, name, RULES_THAT_MUST_BE_LISTED).items():
+        found[rule] += count
+    return found
 
 
 def _summary(violations):

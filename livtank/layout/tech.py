@@ -34,6 +34,23 @@ LAYERS = {
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
     "TopMetal2.pin": (134, 2),
+    "TopMetal1.text": (126, 25),
+    "TopMetal2.text": (134, 25),
+    "TopMetal1.nofill": (126, 23),
+    "TopMetal2.nofill": (134, 23),
+    "Metal1.nofill": (8, 23),
+    "Metal2.nofill": (10, 23),
+    "Metal3.nofill": (30, 23),
+    "Metal4.nofill": (50, 23),
+    "Metal5.nofill": (67, 23),
+    "Activ.nofill": (1, 23),
+    "GatPoly.nofill": (5, 23),
+    "PWell.block": (46, 21),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "TEXT": (63, 0),
+    "NoRCX": (148, 0),
     "prBoundary": (189, 4),
 }
 
@@ -69,6 +86,14 @@ VIA1_ENC = 50            # V1.c1 and Metal2 end enclosure
 M2_WIDTH = 200           # M2.a
 M2_SPACE = 210           # M2.b
 M2_WIDE_SPACE = 240      # M2.e
+TM1_WIDTH = 1640         # TM1.a
+TM1_SPACE = 1640         # TM1.b
+TV2 = 900                # TV2.a
+TV2_SPACE = 1060         # TV2.b
+TV2_TM1_ENC = 500        # TV2.c
+TV2_TM2_ENC = 500        # TV2.d
+TM2_WIDTH = 2000         # TM2.a
+TM2_SPACE = 2000         # TM2.b
 PSD_ACT_ENC = 30         # pSD.c1
 PSD_GATE_SPACE = 300     # pSD.j
 NWELL_ACT_ENC = 310      # pSD/NW enclosure of P+Activ, kept at half NW.a

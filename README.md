@@ -17,6 +17,13 @@ Eq. (8) to (10), with a signed coupling matrix. It is compared with an
 ngspice AC run of three K-coupled coils, and the design note "Tank analysis"
 in `doc/` reproduces the paper's curves.
 
+The coil primitives draw a symmetric octagonal spiral in the kit's inductor
+form and a triple-coupled coil (concentric, stacked or interleaved, with an
+optional TopMetal1 shunt). `livtank.coil` reads a drawn coil back from the GDS
+into a lumped model (L, signed k, R with the skin effect, C) written as a
+SPICE subcircuit, and the field solver checks it on the candidates; the design
+note "Coils" is in `doc/`.
+
 ## Required tools
 
 - `signoff`, the project's sign-off command. Only a run whose last line is
@@ -24,7 +31,7 @@ in `doc/` reproduces the paper's curves.
   the list in `signoff/pending`.
 - KLayout with its Python module, xschem, Magic, Netgen and ngspice.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.10 or newer.
+- Python 3.11 or newer.
 
 ## Set-up, build and tests
 
@@ -46,7 +53,13 @@ prints `signoff/pending`.
 
 Other targets: `make tank-check` compares `livtank.tank` with ngspice at the
 fixed points in `tests/cases/tank_points.csv`, and `make tank-figures`
-remakes the tank study's tables and plots in `doc/tank/`.
+remakes the tank study's tables and plots in `doc/tank/`. `make coils`
+(part of the build) writes each coil candidate's GDS and model into
+`build/coils/`, `make coil-check` compares the model with the committed
+field-solver reports, `make coil-figures` remakes the candidates' table and
+`make spiral-lvs` runs the kit's LVS deck on the spiral. `make coil-em` runs
+the field solver on every candidate; it takes about an hour on 6 cores, runs
+outside CI and needs `pip install -e ".[em]"`.
 
 ## Layout of the repository
 
@@ -54,9 +67,10 @@ remakes the tank study's tables and plots in `doc/tank/`.
 |---|---|
 | `livtank/layout/` | primitives: devices, pair, rings, vias, layout read-back |
 | `livtank/tank.py`, `livtank/tank_ngspice.py` | tank analysis and its ngspice check |
+| `livtank/coil.py`, `livtank/coil_em.py`, `livtank/coil_check.py` | coil model, field-solver route, their comparison |
 | `livtank/cells/` | one generator per cell |
 | `xschem/` | schematics and symbols, netlisted by `make` |
 | `drc/` | the project's guard-ring rule |
 | `signoff/` | `vco.toml`, the locked `vco.limits.toml`, `pending` |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` from elsewhere, `faults/` planted faults |
-| `doc/` | design notes, the design review table, the tank study and its generated `doc/tank/` |
+| `doc/` | design notes, the design review table, the tank study and its generated `doc/tank/`, the coil note, its solver reports `doc/coil_em/` and generated table `doc/coils/` |
