@@ -231,8 +231,8 @@ above, at 24 GHz:
 - L and k of the two solver runs of the concentric candidate agree within
   0.3 % and 0.002, so the surface runs can be taken for L and k on every
   candidate. Q differs: 20.2, 17.5 and 18.3 with volume conductors against
-  25.0, 21.7 and 22.8 with surface impedance, which is the 20 % the solver's
-  notes lead us to expect.
+  25.0, 21.7 and 22.8 with surface impedance, about 24 % higher, within the
+  18 to 30 % that the gds2palace notes give for top metals.
 - The solver's L rises much faster with frequency than the model's (the
   concentric primary reads 702, 754 and 829 pH at 20, 24 and 28 GHz), and
   its k grows in magnitude with it. Extrapolated to low frequency with a
