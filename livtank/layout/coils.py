@@ -229,7 +229,7 @@ class Coil:
         return out
 
     def _check_clearances(self):
-        drawn = {name: self.regions(name) for name in self.windings}
+        self.drawn = drawn = {name: self.regions(name) for name in self.windings}
         for name, regions in drawn.items():
             for metal, region in regions.items():
                 narrow = region.width_check(MIN_WIDTH[metal] - 1)
@@ -269,28 +269,27 @@ class Coil:
     def outline(self, margin=MARKER_MARGIN):
         """Chamfered box around everything drawn."""
         extent = kdb.Box()
-        for name in self.windings:
-            for region in self.regions(name).values():
+        for regions in self.drawn.values():
+            for region in regions.values():
                 extent += region.bbox()
         extent = extent.enlarged(margin, margin)
-        half = max(abs(extent.left), abs(extent.right))
-        chamfer = snap(0.29 * min(half, -extent.bottom, extent.top))
-        bottom, top = -extent.bottom, extent.top
-        return kdb.Polygon([kdb.Point(-half + chamfer, -bottom), kdb.Point(half - chamfer, -bottom),
-                            kdb.Point(half, -bottom + chamfer), kdb.Point(half, top - chamfer),
-                            kdb.Point(half - chamfer, top), kdb.Point(-half + chamfer, top),
-                            kdb.Point(-half, top - chamfer), kdb.Point(-half, -bottom + chamfer)])
+        return _chamfered_box(max(abs(extent.left), abs(extent.right)), -extent.bottom,
+                              extent.top)
 
     def marker(self, margin=MARKER_MARGIN):
         """Chamfered box around the windings whose bottom and top edges cross the pins."""
-        half = max(self.reach.values()) + margin
-        bottom = self.reach["bottom"] + self.lead_length - PIN_LENGTH // 2
-        top = self.reach["top"] + self.lead_length - PIN_LENGTH // 2
-        chamfer = snap(0.29 * min(half, bottom, top))
-        return kdb.Polygon([kdb.Point(-half + chamfer, -bottom), kdb.Point(half - chamfer, -bottom),
-                            kdb.Point(half, -bottom + chamfer), kdb.Point(half, top - chamfer),
-                            kdb.Point(half - chamfer, top), kdb.Point(-half + chamfer, top),
-                            kdb.Point(-half, top - chamfer), kdb.Point(-half, -bottom + chamfer)])
+        return _chamfered_box(max(self.reach.values()) + margin,
+                              self.reach["bottom"] + self.lead_length - PIN_LENGTH // 2,
+                              self.reach["top"] + self.lead_length - PIN_LENGTH // 2)
+
+
+def _chamfered_box(half, bottom, top):
+    """Box from -half to half and -bottom to top, with 45 degree corners."""
+    chamfer = snap(0.29 * min(half, bottom, top))
+    return kdb.Polygon([kdb.Point(-half + chamfer, -bottom), kdb.Point(half - chamfer, -bottom),
+                        kdb.Point(half, -bottom + chamfer), kdb.Point(half, top - chamfer),
+                        kdb.Point(half - chamfer, top), kdb.Point(-half + chamfer, top),
+                        kdb.Point(-half, top - chamfer), kdb.Point(-half, -bottom + chamfer)])
 
 
 def _join(runs, lead_runs):
