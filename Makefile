@@ -14,7 +14,7 @@ XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all gds netlists coils setup check-guard-ring tank-check tank-figures review-checks \
-	coil-check coil-em coil-figures spiral-lvs signoff test pytest clean
+	coil-check coil-em coil-figures spiral-lvs study core-check signoff test pytest clean
 
 all: gds netlists coils check-guard-ring
 
@@ -75,6 +75,14 @@ tank-check:
 
 tank-figures:
 	$(PYTHON) doc/tank_figures.py
+
+# core study: kit parts, the core's negative conductance, drain network, feed and helper per corner
+study:
+	$(PYTHON) doc/core_study.py
+
+# the exact half-core admittance against ngspice at the three corners
+core-check:
+	$(PYTHON) -m livtank.study.core_check
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -578,3 +578,33 @@ A 16 um helper at 0.95 mA has a gm near 6 mS and should by the review's
 estimate give a margin of about 2.5 at ss_hot on its own. The two independent
 budgets must therefore be reconciled before the helper is sized, and the plan
 makes this the first step of the core study.
+
+What the core study found
+-------------------------
+
+The core study (``doc/core_study.rst``, tables by ``make study``) measured
+the parts and the core at every corner and its crossings. Its findings
+against these reviews:
+
+- R2, R22: the start-up margin is computed under R22's definition from the
+  exact admittance of the half core. At the lowest code at ss_hot, with the
+  primary's switched units covering the whole band, it is 1.60 with the
+  drain at AC ground and 2.02 with the drain network, with nothing left over.
+- R3, R11: with the centre tap at vdd - 0.15 V, the current source behind
+  Le sits 7.5 mV under its 5 % point at ss_hot and 3.5 mV at ss_cold_108, so
+  the feed is budgeted in triode at the trough there. The settled transient
+  at ff_cold is not run yet.
+- R13: no drain network in the study's search both boosts 22 to 27 GHz and
+  falls above 30 GHz while the drain swings less than 0.6 of the gate; the
+  chosen network offers 7 to 10.5 mS at 40 GHz, so the upper mode must be
+  held by the tank.
+- R17: with rfmode=1 as one instance the pair keeps a third of the
+  negative conductance that rfmode=0 gives at 24 GHz (-0.29 against
+  -0.83 mS at tt). About half of that loss is the rf model's RGO of 40 ohm
+  per instance, which belongs to the kit's RF device layout, so the study
+  uses rfmode=1 with RGO replaced by the drawn gate's 3.7 ohm, and the
+  varactor's Q with rfmode=1 less RGO.
+- R18 to R21: the reviewer's reading of the helper is confirmed (the earlier
+  budget most likely counted a quarter of its -G). The helper is left out,
+  because under the 5 mA row it may draw only 0.125 mA per device, where its
+  own capacitance cancels its gain.

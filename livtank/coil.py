@@ -196,10 +196,12 @@ def read_drawing(layout, cell):
             key = (number, side)
             ends.append((key, piece.metal, point))
             nodes.find(key)
+    # a strip may run on past its landing, so an end counts within a quarter width of it
     for key, metal, point in ends:
+        reach = 100 + pieces[key[0]].width / 4
         for index, (box, _) in enumerate(clusters):
-            if box.left - 100 <= point[0] <= box.right + 100 and \
-                    box.bottom - 100 <= point[1] <= box.top + 100:
+            if box.left - reach <= point[0] <= box.right + reach and \
+                    box.bottom - reach <= point[1] <= box.top + reach:
                 nodes.union(key, ("via", index))
     for i, (key1, metal1, point1) in enumerate(ends):
         for key2, metal2, point2 in ends[i + 1:]:

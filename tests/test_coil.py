@@ -244,3 +244,24 @@ def test_resistance_follows_metal_res_and_temperature():
     delta = coil.skin_depth(0.011 * 3e-6, 24e9)
     assert delta == pytest.approx(0.59e-6, rel=0.02)
     assert skin / base == pytest.approx(30e-12 / (2 * delta * (13e-6 - 2 * delta)), rel=1e-9)
+
+
+def test_two_turn_spiral_reads_back_through_its_crossing():
+    # the crossing's strips run past their TopVia2 landings, so the ends lie beside the via cluster
+    from livtank.layout.coils import spiral
+    layout = new_layout()
+    cell, _ = spiral(layout, "ld", 2, 5, 2.1, 80)
+    drawing = coil.read_drawing(layout, cell)
+    winding = drawing.windings["l"]
+    assert len(winding.vias) == 2
+    assert winding.length() > 2 * 4 * 80e3
+    model = coil.build_model(drawing)
+    one_turn = coil.build_model(coil.read_drawing(*_spiral(1, 5, 2.1, 80)))
+    assert 2.5 < model.inductance[0, 0] / one_turn.inductance[0, 0] < 4.0
+
+
+def _spiral(turns, width, spacing, inner):
+    from livtank.layout.coils import spiral
+    layout = new_layout()
+    cell, _ = spiral(layout, f"ld{turns}", turns, width, spacing, inner)
+    return layout, cell

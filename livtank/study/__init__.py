@@ -1,0 +1,1 @@
+"""The core study: kit parts per corner, measured by the benches in benches/study."""

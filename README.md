@@ -59,7 +59,10 @@ remakes the tank study's tables and plots in `doc/tank/`. `make coils`
 field-solver reports, `make coil-figures` remakes the candidates' table and
 `make spiral-lvs` runs the kit's LVS deck on the spiral. `make coil-em` runs
 the field solver on every candidate; it takes about an hour on 6 cores, runs
-outside CI and needs `pip install -e ".[em]"`.
+outside CI and needs `pip install -e ".[em]"`. `make study` remakes the core
+study's tables in `doc/core_study/` from the benches in `benches/study/`
+(about three minutes on 8 cores), and `make core-check` compares the core's
+small-signal model with ngspice at tt, ss_hot and ff_cold.
 
 ## Layout of the repository
 
@@ -68,6 +71,8 @@ outside CI and needs `pip install -e ".[em]"`.
 | `livtank/layout/` | primitives: devices, pair, rings, vias, layout read-back |
 | `livtank/tank.py`, `livtank/tank_ngspice.py` | tank analysis and its ngspice check |
 | `livtank/coil.py`, `livtank/coil_em.py`, `livtank/coil_check.py` | coil model, field-solver route, their comparison |
+| `livtank/kit.py`, `livtank/core.py`, `livtank/study/` | corners and kit runs, the core's small-signal model, the core study |
+| `benches/study/` | ngspice benches of the core study |
 | `livtank/cells/` | one generator per cell |
 | `xschem/` | schematics and symbols, netlisted by `make` |
 | `drc/` | the project's guard-ring rule |
