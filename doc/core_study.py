@@ -292,11 +292,17 @@ def spiral_table_rows(spirals):
     return rows
 
 
-def study_tables(results, folder, jobs):
+def _basis(results):
+    """Each corner's operating point in the study's model, and every corner's spirals."""
     ops = {name: result[0][core_study.BASIS] for name, result in results.items()}
     spirals = {}
     for result in results.values():
         spirals.update(result[1])
+    return ops, spirals
+
+
+def study_tables(results, folder, jobs):
+    ops, spirals = _basis(results)
     rows = spiral_table_rows(spirals)
     table("spirals", f"drain spirals from their lumped model, differential L and Q ({COMMAND})",
           list(rows[0]), rows, folder)
@@ -445,10 +451,7 @@ def lowest_code_table(kit_parts, folder):
 
 
 def helper_tables(names, results, picks, q_lowest, folder, workdir, jobs):
-    ops = {name: result[0][core_study.BASIS] for name, result in results.items()}
-    spirals = {}
-    for result in results.values():
-        spirals.update(result[1])
+    ops, spirals = _basis(results)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {(name, width, current): pool.submit(helper_job, name, width, current, workdir)
                    for name in names for width, current in HELPERS}

@@ -175,13 +175,18 @@ def tank_for(c_core, c_rest, q, f):
     return core.Tank(core.Inductor(1 / (w**2 * total)), core.Parallel(tuple(branches)))
 
 
+def own_capacitance(model, f):
+    """The capacitance that the core itself puts on a side at f."""
+    return float(model.admittance(f).imag / (2 * math.pi * f))
+
+
 def window(f):
     low, high = device_bench.GRID[0], device_bench.GRID[1]
     return max(low, 0.75 * f), min(high, 1.3 * f)
 
 
 def start_up(model, c_rest, q, f):
-    c_core = float(model.admittance(f).imag / (2 * math.pi * f))
+    c_core = own_capacitance(model, f)
     return core.start_up(model, tank_for(c_core, c_rest, q, f), f, *window(f))
 
 
@@ -203,7 +208,7 @@ class Limit:
 
 def capacitance_limit(model, q, f, margin=MARGIN, steps=16):
     """Bisection on the capacitance beside the core, a fixed number of steps."""
-    c_core = float(model.admittance(f).imag / (2 * math.pi * f))
+    c_core = own_capacitance(model, f)
     at_core = start_up(model, 0.0, q, f).margin
     if at_core < margin:
         return Limit(f, q, c_core, c_core, at_core)
@@ -291,7 +296,7 @@ def coil_margin(model, coil, corner, f=24e9):
     """The core on the candidate's primary alone (no switches, no varactors) at f."""
     w = 2 * math.pi * f
     c_total = 1 / (w**2 * coil.l / 2)
-    c_core = float(model.admittance(f).imag / w)
+    c_core = own_capacitance(model, f)
     if c_total <= c_core:
         raise StudyError(f"the core's own {c_core * 1e15:.1f} fF exceed the {c_total * 1e15:.1f} fF "
                          f"that {coil.name} resonates with at {f:g} Hz")
@@ -325,7 +330,7 @@ def primary_tuning(model, q, c_fixed):
     """The lowest code may hold the limit at the band's bottom; the top code holds the core and c_fixed."""
     low, high = design.BAND
     limit = capacitance_limit(model, q, low)
-    c_top = float(model.admittance(high).imag / (2 * math.pi * high)) + c_fixed
+    c_top = own_capacitance(model, high) + c_fixed
     return PrimaryTuning(q, c_fixed, limit.c_total, c_top)
 
 
@@ -380,8 +385,8 @@ class Closing:
 def closing(model, q, c_fixed):
     """The top code holds the core and c_fixed at the band's top; the lowest code the ratio's square."""
     low, high = design.BAND
-    c_core_low = float(model.admittance(low).imag / (2 * math.pi * low))
-    c_core_high = float(model.admittance(high).imag / (2 * math.pi * high))
+    c_core_low = own_capacitance(model, low)
+    c_core_high = own_capacitance(model, high)
     c_low = (c_core_high + core._number("c_fixed", c_fixed, low=0)) * (high / low) ** 2
     if c_low <= c_core_low:
         raise StudyError("the core alone holds more than the lowest code needs")
