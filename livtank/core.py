@@ -345,10 +345,11 @@ class HalfCore:
 
 @dataclass(frozen=True)
 class Tank:
-    """What one side of the primary presents besides the core: half the coil and a capacitance.
+    """What one side of the primary presents besides the core: half the coil and a branch beside it.
 
-    lp_half is half the differential coil, with its loss rp_half in series;
-    c is every other capacitance on the side, with its loss in series.
+    lp_half is half the differential coil with its loss in series; c is
+    every other element on the side (capacitance, loss) as a branch to AC
+    ground.
     """
 
     lp_half: Inductor
@@ -383,7 +384,7 @@ def crossings(core, tank, f_low, f_high, k=1.0, points=F_POINTS):
     """Every frequency in [f_low, f_high] where Im(Ycore + Ytank) rises through zero.
 
     A rising crossing is a parallel resonance of the loop. The search runs on
-    a fixed grid of `points` and refines each sign change by bisection.
+    a fixed grid of `points` and refines each sign change by regula falsi.
     """
     f_low = _number("f_low", f_low, positive=True)
     f_high = _number("f_high", f_high, positive=True)
