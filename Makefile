@@ -14,7 +14,7 @@ XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
 .PHONY: all gds netlists coils setup check-guard-ring tank-check tank-figures review-checks \
-	coil-check coil-em coil-figures spiral-lvs study core-check signoff test pytest clean
+	coil-check coil-em coil-figures spiral-lvs study core-check drain-em signoff test pytest clean
 
 all: gds netlists coils check-guard-ring
 
@@ -79,6 +79,10 @@ tank-figures:
 # core study: kit parts, the core's negative conductance, drain network, feed and helper per corner
 study:
 	$(PYTHON) doc/core_study.py
+
+# field solver on the drain spirals, outside CI: pip install -e ".[em]" first
+drain-em:
+	$(PYTHON) scripts/drain_spiral_em.py doc/coil_em/drain_spirals.toml --work build/coil_em/drain
 
 # the exact half-core admittance against ngspice at the three corners
 core-check:

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from livtank import core, kit  # noqa: E402
-from livtank.study import core_check, core_study, design, drain, feed, helper, parts, varactor  # noqa: E402
+from livtank.study import core_check, core_study, design, drain, feed, helper, parts, transient, varactor  # noqa: E402
 from livtank.study import device as device_bench  # noqa: E402
 
 COMMAND = "make study"
@@ -364,6 +364,27 @@ def study_tables(results, folder, jobs):
     table("drain_loss", f"the chosen drain network with its spiral's loss doubled: least -G in 22 to 27 GHz "
           f"and most in 30 to 40 GHz, in mS ({COMMAND})", list(loss_rows[0]), loss_rows, folder)
 
+    # the chosen spiral from the field solver in place of its lumped model, at each corner's device
+    solver = drain.solver_table(drained.config.spiral)
+    solver_rows = []
+    for index, (name, op) in enumerate(ops.items()):
+        lumped = spirals[(drained.config.spiral, name)]
+        model = core_study.half_core(op, drained.config, {(drained.config.spiral, name): solver})
+        result = drain.boost(model, design.BOOST_BAND, design.UPPER_BAND)
+        solver_rows.append({"corner": name, "l24_lumped_ph": lumped.inductance(24e9) * 1e12,
+                            "l24_solver_ph": solver.inductance(24e9) * 1e12,
+                            "q24_lumped": lumped.quality(24e9), "q24_solver": solver.quality(24e9),
+                            "band_min_ms": drained.evaluations[index].boost.band_min * 1e3,
+                            "band_min_solver_ms": result.band_min * 1e3,
+                            "upper_max_ms": drained.evaluations[index].boost.upper_max * 1e3,
+                            "upper_max_solver_ms": result.upper_max * 1e3,
+                            "upper_f_solver_ghz": result.upper_f / 1e9,
+                            "drain_gain_solver": result.drain_gain})
+    table("drain_solver", f"the chosen drain spiral {drained.config.spiral} from the field solver's report "
+          f"(surface conductors, 2 um mesh, tt metal) in place of its lumped model: -G least in 22 to 27 GHz "
+          f"and most in 30 to 40 GHz in mS, and the drain swing ({COMMAND})",
+          list(solver_rows[0]), solver_rows, folder)
+
     curve_rows = []
     for name, op in ops.items():
         for label, outcome in (("ground", ground), ("drain", drained)):
@@ -512,6 +533,32 @@ def helper_tables(names, results, picks, q_lowest, folder, workdir, jobs):
           f"({COMMAND})", list(closing_rows[0]), closing_rows, folder)
 
 
+TANK_QS = (12.0, 10.0)
+
+
+def transient_job(q, workdir):
+    corner = core_study.corners_in_order()["tt"]
+    return transient.run("tt", bench=transient.bench_for(corner, q_coil=q), workdir=workdir)
+
+
+def transient_tables(folder, workdir, jobs):
+    results = [(name, feed_name, model, result, None)
+               for name, feed_name, model, result in transient.table(jobs=jobs, workdir=Path(workdir) / "corners")]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {q: pool.submit(transient_job, q, Path(workdir) / f"tt_q{q:g}") for q in TANK_QS}
+        results += [("tt", "le_tail", transient.MODEL, future.result(), q) for q, future in futures.items()]
+    rows = []
+    for _, _, _, result, q in results:
+        row = {"tank_q": f"{q:g}" if q else f"coil {result.bias.corner}", **transient.row(result)}
+        rows.append(row)
+    k_coil, k_drain = transient.couplings()
+    table("transient", f"settled transient of the whole core, {transient.CYCLES} cycles at "
+          f"{transient.STEPS} steps per cycle, the last {transient.WINDOW} periods measured: the primary's "
+          f"Q is the coil candidate's at the corner unless given, its halves coupled with k {k_coil:.3f} "
+          f"and the drain spiral's with k {k_drain:.2f} (lumped model); amplitudes are peak differential, "
+          f"currents averages, voltages the worse side's ({COMMAND})", list(rows[0]), rows, folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Core study tables into doc/core_study/.")
     parser.add_argument("--out", default=str(ROOT / "doc" / "core_study"))
@@ -533,8 +580,9 @@ def main(argv=None):
         picks = study_tables(devices, folder, args.jobs)
         q_lowest = lowest_code_table(kit_parts, folder)
         helper_tables(names, devices, picks, q_lowest, folder, Path(args.workdir) / "helper", args.jobs)
+        transient_tables(folder, Path(args.workdir) / "transient", args.jobs)
     except (core.CoreError, kit.KitError, core_study.StudyError, drain.DrainError, parts.PartsError,
-            varactor.VaractorError, feed.FeedError, helper.HelperError) as error:
+            varactor.VaractorError, feed.FeedError, helper.HelperError, transient.TransientError) as error:
         print(f"FAIL core study: {error}")
         return 1
     print(f"core study took {time.time() - start:.0f} s")

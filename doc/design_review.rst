@@ -591,9 +591,12 @@ against these reviews:
   primary's switched units covering the whole band, it is 1.60 with the
   drain at AC ground and 2.02 with the drain network, with nothing left over.
 - R3, R11: with the centre tap at vdd - 0.15 V, the current source behind
-  Le sits 7.5 mV under its 5 % point at ss_hot and 3.5 mV at ss_cold_108, so
-  the feed is budgeted in triode at the trough there. The settled transient
-  at ff_cold is not run yet.
+  Le sits 7.5 mV under its 5 % point at ss_hot and 3.5 mV at ss_cold_108 in
+  DC. Once the core oscillates its drain rises and it stays saturated. The
+  settled transient holds the current at 1.14 to 1.19 times the quiescent
+  with the current source, against 2.43 with Le to ground at ff_cold, but
+  the rise comes from the current source's output conductance and already
+  takes the core past 5 mA.
 - R13: no drain network in the study's search both boosts 22 to 27 GHz and
   falls above 30 GHz while the drain swings less than 0.6 of the gate; the
   chosen network offers 7 to 10.5 mS at 40 GHz, so the upper mode must be

@@ -20,7 +20,8 @@ SPREADS = ("typ", "wcs", "bcs")
 
 # ngspice prints these and still exits 0
 FAILURES = re.compile(r"error|singular matrix|timestep too small|aborted|no convergence|"
-                      r"can't find|cannot find|unknown (subckt|model|parameter)", re.IGNORECASE)
+                      r"can't find|cannot find|unknown (subckt|model|parameter)|line, ignored",
+                      re.IGNORECASE)
 
 
 class KitError(RuntimeError):

@@ -346,3 +346,37 @@ def test_committed_device_table_matches_a_fresh_run(typical_device):
     assert len(committed) == 1
     assert float(committed[0]["gm_ms"]) == pytest.approx(typical_device.gm * 1e3, rel=1e-4)
     assert float(committed[0]["vgs_v"]) == pytest.approx(typical_device.vgs, abs=1e-5)
+
+
+def test_an_element_line_that_ngspice_drops_fails_the_run(tmp_path):
+    need("ngspice")
+    deck = "* dropped line\nv1 a 0 1\nr1 a 0 1k\ncx a 0\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(kit.KitError, match="ignored"):
+        kit.run(deck, tmp_path, "dropped")
+
+
+# drain spirals against the field solver's report
+
+@pytest.mark.parametrize("name", [
+    "ld2t70", "ld1t100",
+    pytest.param("ld2t100", marks=pytest.mark.xfail(
+        strict=True, reason="the solver puts this spiral's self-resonance near 45 GHz, so its L at "
+                            "24 GHz reads 28 % above the lumped model's")),
+])
+def test_spiral_against_the_field_solver(name, tmp_path):
+    need("ngspice")
+    solver = drain.solver_table(name)
+    lumped = drain.spiral_table(name, TT, tmp_path)
+    assert solver.inductance(24e9) == pytest.approx(lumped.inductance(24e9), rel=0.15)
+    assert 0.5 < solver.quality(24e9) / lumped.quality(24e9) < 2
+
+
+def test_a_solver_report_of_another_drawing_is_refused(tmp_path):
+    text = drain.SOLVER_REPORT.read_text()
+    digest = next(line for line in text.splitlines() if line.startswith("digest = "))
+    stale = tmp_path / "stale.toml"
+    stale.write_text(text.replace(digest, 'digest = "' + "0" * 64 + '"', 1))
+    with pytest.raises(drain.DrainError, match="another drawing"):
+        drain.solver_table("ld2t70", stale)
+    with pytest.raises(drain.DrainError, match="no run"):
+        drain.solver_table("ld1t60")

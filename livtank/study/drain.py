@@ -1,13 +1,14 @@
 """The drain network (Ld with the cross capacitor CM) and what it does to the core's negative conductance."""
 
 import math
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
 
-from livtank import coil, core, kit
+from livtank import coil, coil_em, core, kit
 from livtank.layout import tech
 from livtank.layout.coils import spiral
 
@@ -25,6 +26,10 @@ CM_VALUES = (0.0, 5e-15, 10e-15, 20e-15)
 DRIVER_C = 10e-15
 
 GRID = tuple(np.arange(16e9, 44.5e9, 1e9))
+
+# spirals with a field-solver report (make drain-em), and the report
+SOLVER_SPIRALS = ("ld2t70", "ld2t100", "ld1t100")
+SOLVER_REPORT = Path(__file__).resolve().parents[2] / "doc" / "coil_em" / "drain_spirals.toml"
 
 
 class DrainError(ValueError):
@@ -113,6 +118,25 @@ def spiral_table(name, corner, workdir, grid=GRID):
             raise DrainError(f"{name}: unexpected line {' '.join(row)}")
         z.append(complex(values[1 + 2 * index], values[2 + 2 * index]))
     return SpiralTable(name, corner.name, grid, tuple(z))
+
+
+def solver_table(name, report=SOLVER_REPORT):
+    """The spiral's Z between its ends from the field-solver report, refused if the drawing moved."""
+    found = [c for c in coil_em.read_report(report).candidates if c.name == name]
+    if not found:
+        raise DrainError(f"{report}: no run of {name}")
+    candidate = found[0]
+    layout, _ = draw(name)
+    with tempfile.TemporaryDirectory() as folder:
+        gds = Path(folder) / f"{name}.gds"
+        layout.write(str(gds))
+        digest = coil_em.geometry_digest(gds, name)
+    if digest != candidate.digest:
+        raise DrainError(f"{report}: {name} was run on another drawing; run make drain-em again")
+    f = tuple(point.frequency_hz for point in candidate.points)
+    z = tuple(complex(point.r_ohm["l"], 2 * math.pi * point.frequency_hz * point.l_h["l"])
+              for point in candidate.points)
+    return SpiralTable(name, "solver", f, z)
 
 
 def network(table, cm, driver_c=DRIVER_C):

@@ -62,7 +62,10 @@ the field solver on every candidate; it takes about an hour on 6 cores, runs
 outside CI and needs `pip install -e ".[em]"`. `make study` remakes the core
 study's tables in `doc/core_study/` from the benches in `benches/study/`
 (about three minutes on 8 cores), and `make core-check` compares the core's
-small-signal model with ngspice at tt, ss_hot and ff_cold.
+small-signal model with ngspice at tt, ss_hot and ff_cold. `make drain-em`
+runs the field solver on three drain spirals of the study (about 16 minutes
+on 4 cores, outside CI, with the `em` extra) and rewrites
+`doc/coil_em/drain_spirals.toml`.
 
 ## Layout of the repository
 
