@@ -145,14 +145,15 @@ def run_corners(function, names, workdir, jobs):
 def parts_tables(results, folder):
     switch_rows, unit_rows, cmim_rows = [], [], []
     for name, (corner_parts_, *_rest) in results.items():
-        for model in ("rfmode0", "rfmode1"):
+        for model in parts.MODELS:
             for form in parts.FORMS:
                 record = corner_parts_.switches.get(form, model)
                 switch_rows.append({"corner": name, "form": form, "model": model,
                                     "ron_ohm_um": record.ron_ohm_um, "coff_ff_um": record.coff_ff_um,
                                     "ron_coff_ps": record.ron_coff_ps, "q_off": record.q_off})
         for unit in corner_parts_.units:
-            unit_rows.append({"corner": name, "model": unit.model, "c_on_ff": unit.c_on_ff,
+            unit_rows.append({"corner": name, "model": unit.model, "bias_kohm": unit.bias_ohm / 1e3,
+                              "c_on_ff": unit.c_on_ff,
                               "c_off_ff": unit.c_off_ff, "ratio": unit.ratio, "q_on": unit.q_on,
                               "q_off": unit.q_off, "q_on_hand": unit.q_on_hand,
                               "q_off_hand": unit.q_off_hand})

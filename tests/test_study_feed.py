@@ -33,7 +33,7 @@ def saturated_noise(tmp_path_factory):
     return {rfmode: feed.noise(tail, rfmode=rfmode, workdir=folder / f"rf{rfmode}") for rfmode in (0, 1)}
 
 
-# DC stack against a second run and by hand
+# DC stack against a second run and a hand formula
 
 def test_centre_tap_agrees_with_a_single_device_run(tt_stacks, tmp_path):
     stack = tt_stacks["le_tail"]

@@ -105,7 +105,7 @@ def test_helper_size_uses_two_micron_fingers():
         helper.helper_size(-4)
 
 
-# tank, noise and phase noise by hand
+# tank, noise and phase noise against hand formulas
 
 def test_tank_resistance_by_hand():
     assert helper.tank_resistance(117e-15, 12, 24.3e9) == pytest.approx(24 / (2 * math.pi * 24.3e9 * 117e-15))

@@ -73,7 +73,7 @@ def test_unit_impedance_bias_limits():
 
 
 def test_rfcmim_hand_terms():
-    # 7 x 7 um, 5 um feed, 75 fF at 24 GHz, from the model's fitted terms by hand
+    # 7 x 7 um, 5 um feed, 75 fF at 24 GHz, from the model's fitted terms as a hand formula
     rmim = 0.0463973 + 0.00219577 + 0.961292 / 5 + 0.00307712 * 7 + 0.000217076 * 7
     rskin = 0.154618 + 0.00702016 * 7
     x = W * (1.18545e-12 + 6.95462e-14 * 7)

@@ -32,7 +32,7 @@ def figures(**changes):
 BIAS = transient.Bias("tt", "le_tail", 0.93, "replica", 0.403, 0.156)
 
 
-# bench elements by hand
+# bench elements against hand formulas
 
 def test_le_network_is_4_ohm_at_dc_and_q_10_at_24_ghz():
     bench = transient.bench_for(TT)
