@@ -6,6 +6,7 @@ import itertools
 import json
 import math
 import os
+import pickle
 import re
 import shutil
 import subprocess
@@ -455,6 +456,30 @@ def run_em(gds_path, cell, ports, frequencies_hz, mesh_edge_um, conductor_model,
                  z=z_from_s(s, frequencies_hz), conductor_model=conductor_model,
                  mesh_edge_um=float(mesh_edge_um), margin_um=float(margin_um), ground=GROUND,
                  processes=processes, run_time_s=run_time, versions=versions, model_dir=model_dir)
+
+
+def kept_run(layout, cell, ports, frequencies_hz, mesh_edge_um, conductor_model, folder, processes):
+    """A candidate's run, solved once and kept in folder until its geometry or frequencies change.
+
+    Runs made one at a time can then go into one report.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"{cell}.gds"
+    layout.write(str(gds))
+    digest = geometry_digest(gds, cell)
+    frequencies_hz = tuple(float(f) for f in frequencies_hz)
+    kept = folder / f"run_{conductor_model}_{mesh_edge_um:g}um.pickle"
+    if kept.exists():
+        candidate = pickle.loads(kept.read_bytes())
+        if candidate.digest == digest and candidate.run.frequencies_hz == frequencies_hz:
+            return candidate
+        kept.unlink()
+    run = run_em(gds, cell, ports, frequencies_hz, mesh_edge_um, conductor_model,
+                 folder / f"{conductor_model}_{mesh_edge_um:g}um", processes)
+    candidate = Candidate(cell, digest, run)
+    kept.write_bytes(pickle.dumps(candidate))
+    return candidate
 
 
 # figures from Z

@@ -2,7 +2,6 @@
 """Field-solver run of every triple-coil candidate, and its committed report."""
 
 import argparse
-import pickle
 import sys
 from pathlib import Path
 
@@ -28,22 +27,9 @@ def main(argv=None):
     # each finished run is kept, so the report can be written from runs made one at a time
     done = []
     for name in args.only or coil_candidates.CANDIDATES:
-        folder = work / name
-        folder.mkdir(parents=True, exist_ok=True)
-        layout, cell = coil_candidates.build(name)
-        gds = folder / f"{name}.gds"
-        layout.write(str(gds))
-        digest = coil_em.geometry_digest(gds, name)
-        kept = folder / f"run_{args.conductor}_{args.mesh:g}um.pickle"
-        if kept.exists():
-            candidate = pickle.loads(kept.read_bytes())
-            if candidate.digest != digest:
-                kept.unlink()
-        if not kept.exists():
-            run = coil_em.run_em(gds, name, PORTS, FREQUENCIES, args.mesh, args.conductor,
-                                 folder / f"{args.conductor}_{args.mesh:g}um", args.processes)
-            candidate = coil_em.Candidate(name, digest, run)
-            kept.write_bytes(pickle.dumps(candidate))
+        layout, _ = coil_candidates.build(name)
+        candidate = coil_em.kept_run(layout, name, PORTS, FREQUENCIES, args.mesh, args.conductor,
+                                     work / name, args.processes)
         print(f"{name}: {candidate.run.run_time_s:.0f} s", flush=True)
         done.append(candidate)
     coil_em.write_report(args.report, done)
