@@ -1,8 +1,16 @@
 # livtank: build every layout and netlist into build/, then test and sign off
 
-PYTHON ?= python3
 XSCHEM ?= xschem
 CELLS := core_pair
+
+# every target runs Python from the project's own environment, made by python3 -m venv
+SYSTEM_PYTHON ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+
+# the stamps live inside the environment, so a new or deleted one is set up again
+SETUP := $(VENV)/livtank-setup.stamp
+EM_SETUP := $(VENV)/livtank-em.stamp
 
 # the build imports livtank from this tree, never from an installed copy
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
@@ -13,7 +21,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -r -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all gds netlists coils setup check-guard-ring tank-check tank-figures review-checks \
+.PHONY: all gds netlists coils setup em-setup kit-check check-guard-ring tank-check tank-figures review-checks \
 	coil-check coil-em coil-figures spiral-lvs study core-check drain-em signoff test pytest clean
 
 all: gds netlists coils check-guard-ring
@@ -21,16 +29,30 @@ all: gds netlists coils check-guard-ring
 gds: $(GDS)
 netlists: $(NETLISTS)
 
-# system packages where missing, then the Python package and its dependencies
-setup: build/setup.stamp
+# system packages where missing, the environment, then the Python package and its dependencies
+setup: $(SETUP)
 
-build/setup.stamp: pyproject.toml scripts/setup-system.sh
+$(PYTHON):
 	bash scripts/setup-system.sh
-	$(PYTHON) -m pip install -q -e ".[test,doc]"
-	@mkdir -p $(@D)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+
+# the interpreter is a prerequisite, so a changed base interpreter installs again
+$(SETUP): pyproject.toml scripts/setup-system.sh $(PYTHON)
+	bash scripts/setup-system.sh
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test,doc]"
+	$(PYTHON) -c 'import sys; print(sys.executable, sys.version.split()[0])' > $@
+
+em-setup: $(EM_SETUP)
+
+$(EM_SETUP): $(SETUP)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[em]"
 	touch $@
 
-build/gds/%.gds: livtank/cells/%.py $(wildcard livtank/layout/*.py)
+# tools and kit, on every signoff and test run
+kit-check:
+	@bash scripts/check-kit.sh
+
+build/gds/%.gds: livtank/cells/%.py $(wildcard livtank/layout/*.py) | $(SETUP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m livtank.cells.$* $@
 
@@ -44,63 +66,63 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # triple-coil candidates and their lumped models
 coils: build/coils/stamp
 
-build/coils/stamp: livtank/cells/coil_candidates.py livtank/coil.py $(wildcard livtank/layout/*.py)
+build/coils/stamp: livtank/cells/coil_candidates.py livtank/coil.py $(wildcard livtank/layout/*.py) | $(SETUP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m livtank.cells.coil_candidates $(@D)
 	touch $@
 
-coil-figures:
+coil-figures: $(SETUP)
 	$(PYTHON) doc/coil_figures.py
 
 # the kit's LVS deck on our spiral, drawn as inductor2 and inductor3
-spiral-lvs:
+spiral-lvs: $(SETUP)
 	$(PYTHON) scripts/spiral_lvs.py
 
 # lumped model against the committed field-solver report
-coil-check:
+coil-check: $(SETUP)
 	$(PYTHON) -m livtank.coil_check doc/coil_em/surface.toml doc/coil_em/volume.toml
 
-# field solver on every candidate, outside CI: pip install -e ".[em]" first
-coil-em:
+# field solver on every candidate, outside CI
+coil-em: $(EM_SETUP)
 	$(PYTHON) scripts/coil_em_candidates.py doc/coil_em/surface.toml --work build/coil_em/cand \
 		--conductor surface --mesh 2
 	$(PYTHON) scripts/coil_em_candidates.py doc/coil_em/volume.toml --work build/coil_em/cand \
 		--conductor volume --mesh 3 --only coil_concentric
 
-check-guard-ring: build/gds/core_pair.gds
+check-guard-ring: build/gds/core_pair.gds | $(SETUP)
 	$(PYTHON) drc/guard_ring.py $< --top core_pair --group core_pair
 
-tank-check:
+tank-check: $(SETUP)
 	$(PYTHON) -m livtank.tank_ngspice tests/cases/tank_points.csv --workdir build/tank
 
-tank-figures:
+tank-figures: $(SETUP)
 	$(PYTHON) doc/tank_figures.py
 
 # core study: kit parts, the core's negative conductance, drain network, feed and helper per corner
-study:
+study: $(SETUP)
 	$(PYTHON) doc/core_study.py
 
-# field solver on the drain spirals, outside CI: pip install -e ".[em]" first
-drain-em:
+# field solver on the drain spirals, outside CI
+drain-em: $(EM_SETUP)
 	$(PYTHON) scripts/drain_spiral_em.py doc/coil_em/drain_spirals.toml --work build/coil_em/drain
 
 # the exact half-core admittance against ngspice at the three corners
-core-check:
+core-check: $(SETUP)
 	$(PYTHON) -m livtank.study.core_check
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q
 
-signoff: setup all
+signoff: kit-check setup all
 	signoff run signoff/vco.toml
 
-test: setup all
+test: kit-check setup all
 	$(PYTHON) -m pytest -q
 	signoff run signoff/vco.toml
 
 clean:
 	rm -rf build
 
-review-checks:
+review-checks: $(SETUP)
 	$(PYTHON) doc/review_checks.py
 	cd benches/review && ngspice -b s1_modes.sp | grep '^s1_'

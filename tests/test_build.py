@@ -1,6 +1,9 @@
 import os
 import shutil
 import subprocess
+import sys
+import time
+from pathlib import Path
 
 import pytest
 
@@ -35,10 +38,106 @@ def test_stub_stands_for_an_installed_copy(clean_tree):
     assert "outside its own tree" in result.stderr
 
 
+def project_environment():
+    """The environment that make set up and that runs these tests."""
+    prefix = Path(sys.prefix)
+    assert (prefix / "livtank-setup.stamp").is_file(), \
+        f"{prefix} is not an environment set up by make; run the tests with make test or make pytest"
+    return prefix
+
+
 def test_make_builds_a_clean_tree_without_an_installed_livtank(clean_tree):
     tree, environment = clean_tree
-    result = subprocess.run([need("make"), "all", f"PYTHON={python()}"], cwd=tree, env=environment,
+    result = subprocess.run([need("make"), "all", f"VENV={project_environment()}"], cwd=tree, env=environment,
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert (tree / "build" / "gds" / "core_pair.gds").is_file()
     assert (tree / "build" / "xschem" / "core_pair.spice").is_file()
+
+
+# set-up stamp
+
+def make_setup(*args):
+    return subprocess.run([need("make"), *args], cwd=ROOT, capture_output=True, text=True, check=False)
+
+
+def test_a_fresh_environment_is_made_and_installed(tmp_path):
+    planned = make_setup("-n", "setup", f"VENV={tmp_path / 'fresh'}")
+    assert planned.returncode == 0, planned.stderr
+    assert f"-m venv {tmp_path / 'fresh'}" in planned.stdout
+    assert f"{tmp_path / 'fresh'}/bin/python -m pip install" in planned.stdout
+
+
+def test_the_stamp_follows_the_interpreter(tmp_path):
+    environment = tmp_path / "env"
+    (environment / "bin").mkdir(parents=True)
+    interpreter = environment / "bin" / "python"
+    interpreter.write_text("#!/bin/sh\n")
+    stamp = environment / "livtank-setup.stamp"
+    stamp.write_text("")
+    now = time.time()
+    os.utime(interpreter, (now - 10, now - 10))
+    os.utime(stamp, (now, now))
+    assert make_setup("-q", "setup", f"VENV={environment}").returncode == 0
+
+    # a newer interpreter in the same place
+    os.utime(interpreter, (now + 10, now + 10))
+    assert make_setup("-q", "setup", f"VENV={environment}").returncode == 1
+
+    # the stamp deleted with its environment
+    shutil.rmtree(environment)
+    assert make_setup("-q", "setup", f"VENV={environment}").returncode == 1
+
+
+def test_the_project_environment_is_up_to_date():
+    result = make_setup("-q", "setup", f"VENV={project_environment()}")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# kit and tool check
+
+def check_kit(environment):
+    return subprocess.run([need("bash"), "scripts/check-kit.sh"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, check=False)
+
+
+def test_kit_check_passes_on_this_machine():
+    result = check_kit(dict(os.environ))
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("value", ["empty", "unset", "no_models"])
+def test_kit_check_names_a_wrong_pdk_root(tmp_path, value):
+    environment = dict(os.environ)
+    if value == "unset":
+        del environment["PDK_ROOT"]
+    elif value == "no_models":
+        (tmp_path / "ihp-sg13g2" / "libs.tech").mkdir(parents=True)
+        environment["PDK_ROOT"] = str(tmp_path)
+    else:
+        environment["PDK_ROOT"] = str(tmp_path)
+    result = check_kit(environment)
+    assert result.returncode != 0
+    assert "PDK_ROOT" in result.stderr
+    if value == "no_models":
+        assert "cornerMOSlv.lib" in result.stderr
+
+
+def test_kit_check_names_a_missing_tool(tmp_path):
+    tools = ("signoff", "xschem", "magic", "netgen", "klayout")
+    for tool in tools:
+        (tmp_path / tool).symlink_to(need(tool))
+    result = check_kit(dict(os.environ, PATH=str(tmp_path)))
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == ["kit check: ngspice is not on PATH"]
+
+
+def test_make_signoff_runs_the_kit_check_first(tmp_path):
+    result = subprocess.run([need("make"), "-n", "signoff"], cwd=ROOT, capture_output=True, text=True,
+                            check=False)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "bash scripts/check-kit.sh"
+    failed = subprocess.run([need("make"), "kit-check"], cwd=ROOT, env=dict(os.environ, PDK_ROOT=str(tmp_path)),
+                            capture_output=True, text=True, check=False)
+    assert failed.returncode != 0 and "PDK_ROOT" in failed.stderr
