@@ -3,12 +3,16 @@
 
 import argparse
 import csv
+import heapq
 import io
+import itertools
 import math
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent import futures
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -61,48 +65,230 @@ def _rst(value):
     return str(value) if str(value) else "--"
 
 
-# kit parts, one corner per worker
+# jobs and the pool
 
-def corner_parts(name, workdir):
-    folder = Path(workdir)
-    return (parts.corner_parts(name, workdir=folder / "parts"),
-            varactor.small_signal(name, workdir=folder / "varactor" / "small"),
-            {(swing, rfmode): varactor.large_signal(name, swing, rfmode=rfmode,
-                                                     workdir=folder / "varactor" / f"swing_{swing:g}_rf{rfmode}")
-             for swing in varactor.SWINGS for rfmode in (0, 1)},
-            feed_rows(name, folder / "feed"))
+@dataclass(frozen=True)
+class Job:
+    """One call in a worker; an ngspice job takes its own run folder as the last argument."""
+
+    key: object
+    function: object
+    arguments: tuple = ()
+    folder: Path | None = None
+
+    def call(self):
+        if self.folder is None:
+            return self.function(*self.arguments)
+        return self.function(*self.arguments, self.folder)
 
 
-def feed_rows(name, folder):
-    return feed.table([name], workdir=folder)
+@dataclass
+class Step:
+    label: str
+    rank: int
+    jobs: list
+    results: dict = field(default_factory=dict)
+    runs: int = 0
+    start: float | None = None
+    end: float | None = None
+
+    def line(self):
+        runs = f", {self.runs} ngspice runs" if any(job.folder for job in self.jobs) else ""
+        return f"study: {self.label}, {len(self.jobs)} jobs{runs}, {self.end - self.start:.0f} s"
 
 
-def device_points(name, workdir):
-    corner = core_study.corners_in_order()[name]
+# ngspice runs in this worker
+RUNS = 0
+
+
+def count_runs():
+    """Worker start: count every kit.run call."""
+    run = kit.run
+
+    def counted(*arguments, **options):
+        global RUNS
+        RUNS += 1
+        return run(*arguments, **options)
+
+    kit.run = counted
+
+
+def run_job(job):
+    before = RUNS
+    result = job.call()
+    return result, RUNS - before
+
+
+class Pool:
+    """Jobs of several steps on one executor, at most `slots` of them at once.
+
+    A free slot takes the waiting job of the lowest rank, then the oldest, so
+    the steps that others wait on go first and the rest fill the gaps. We
+    keep the queue here rather than in the executor for that reason. Each
+    step's results come back in its job order, whatever order the jobs end in.
+    """
+
+    def __init__(self, executor, slots, report=None):
+        self.executor = executor
+        self.free = slots
+        self.waiting = []
+        self.running = {}
+        self.order = itertools.count()
+        self.folders = set()
+        self.report = report or (lambda line: print(line, flush=True))
+
+    def submit(self, step):
+        if not step.jobs:
+            raise core_study.StudyError(f"{step.label}: no jobs")
+        if len({job.key for job in step.jobs}) != len(step.jobs):
+            raise core_study.StudyError(f"{step.label}: two jobs share a key")
+        folders = [job.folder for job in step.jobs if job.folder is not None]
+        if len(set(folders)) != len(folders) or self.folders & set(folders):
+            raise core_study.StudyError(f"{step.label}: two jobs share a run folder")
+        self.folders |= set(folders)
+        for index in range(len(step.jobs)):
+            heapq.heappush(self.waiting, (step.rank, next(self.order), index, step))
+        return step
+
+    def wait(self, step):
+        """The step's results by job key, in job order; a failed job of any step raises here."""
+        while len(step.results) < len(step.jobs):
+            self._fill()
+            if not self.running:
+                raise core_study.StudyError(f"{step.label}: the step was never submitted")
+            finished, _ = futures.wait(self.running, return_when=futures.FIRST_COMPLETED)
+            for future in sorted(finished, key=lambda future: self.running[future][0]):
+                self._finish(future)
+        return {job.key: step.results[index] for index, job in enumerate(step.jobs)}
+
+    def _fill(self):
+        while self.free and self.waiting:
+            _, order, index, step = heapq.heappop(self.waiting)
+            if step.start is None:
+                step.start = time.perf_counter()
+            self.running[self.executor.submit(run_job, step.jobs[index])] = (order, step, index)
+            self.free -= 1
+
+    def _finish(self, future):
+        _, step, index = self.running.pop(future)
+        self.free += 1
+        result, runs = future.result()
+        step.results[index] = result
+        step.runs += runs
+        if len(step.results) == len(step.jobs):
+            step.end = time.perf_counter()
+            self.report(step.line())
+
+
+# step ranks, lowest first
+CORE, SEARCH, MARGINS, CLOSING, TRANSIENT, KIT, HELPER = range(7)
+
+
+# kit parts, varactors and feed
+
+def feed_job(name, workdir):
+    return feed.table([name], workdir=workdir)
+
+
+def swing_job(name, swing, rfmode, workdir):
+    return varactor.large_signal(name, swing, rfmode=rfmode, workdir=workdir)
+
+
+def small_job(name, workdir):
+    return varactor.small_signal(name, workdir=workdir)
+
+
+def parts_job(name, workdir):
+    return parts.corner_parts(name, workdir=workdir)
+
+
+def kit_step(names, runs):
+    # longest first: the feed's chain of runs, then the rfmode 1 swings
+    base = Path(runs) / "parts"
+    jobs = [Job(("feed", name), feed_job, (name,), base / name / "feed") for name in names]
+    for rfmode in (1, 0):
+        jobs += [Job(("swing", name, swing, rfmode), swing_job, (name, swing, rfmode),
+                     base / name / "varactor" / f"swing_{swing:g}_rf{rfmode}")
+                 for name in names for swing in varactor.SWINGS]
+    jobs += [Job(("small", name), small_job, (name,), base / name / "varactor" / "small") for name in names]
+    jobs += [Job(("parts", name), parts_job, (name,), base / name / "parts") for name in names]
+    return Step(f"kit parts, varactors and source feed at {len(names)} corners", KIT, jobs)
+
+
+def kit_results(names, results):
+    return {name: (results[("parts", name)], results[("small", name)],
+                   {(swing, rfmode): results[("swing", name, swing, rfmode)]
+                    for swing in varactor.SWINGS for rfmode in (0, 1)},
+                   results[("feed", name)])
+            for name in names}
+
+
+# core device, drain spirals and half-core checks
+
+CHECK_MODELS = ("rfmode0", "rfmode1_own_gate")
+# label, model, drawn gate, instances
+VARIANTS = (("rfmode0_drawn_gate", "rfmode0", True, 1),
+            ("rfmode1_one_instance", "rfmode1", False, 1),
+            ("rfmode1_four_instances", "rfmode1", False, 4),
+            ("rfmode1_drawn_gate", "rfmode1_own_gate", True, 1))
+
+
+def device_job(corner, model, rg, workdir):
+    return device_bench.measure(corner, design.CORE, design.CURRENT, design.SOURCE_V, model,
+                                workdir=workdir, rg=rg)
+
+
+def check_job(corner, model, point, split, workdir):
+    return core_check.simulate(corner, design.CORE, design.CURRENT, design.SOURCE_V, point, model,
+                               workdir=workdir, split=split)
+
+
+def core_step(names, runs):
+    corners = core_study.corners_in_order()
     rg = device_bench.gate_resistance(design.CORE)
-    ops = {model: device_bench.measure(corner, design.CORE, design.CURRENT, design.SOURCE_V, model,
-                                       workdir=Path(workdir) / "device", rg=rg)
-           for model in MODELS}
-    spirals = {(spiral, name): drain.spiral_table(spiral, corner, Path(workdir) / "drain")
-               for spiral in drain.SPIRALS}
-    checks = {}
-    for model in ("rfmode0", "rfmode1_own_gate"):
-        for point in core_check.POINTS:
-            point = core_check.replace(point, rg=rg)
-            checks[(model, point.name)] = core_check.simulate(corner, design.CORE, design.CURRENT,
-                                                              design.SOURCE_V, point, model,
-                                                              workdir=Path(workdir) / "check")
-    variants = {}
     grounded = core_check.POINTS[0]
-    for label, model, gate, split in (("rfmode0_drawn_gate", "rfmode0", rg, 1),
-                                      ("rfmode1_one_instance", "rfmode1", 0.0, 1),
-                                      ("rfmode1_four_instances", "rfmode1", 0.0, 4),
-                                      ("rfmode1_drawn_gate", "rfmode1_own_gate", rg, 1)):
-        _, comparisons, _ = core_check.simulate(corner, design.CORE, design.CURRENT, design.SOURCE_V,
-                                                core_check.replace(grounded, rg=gate), model,
-                                                workdir=Path(workdir) / "variants", split=split)
-        variants[label] = comparisons
-    return ops, spirals, checks, variants
+    jobs = []
+    for name in names:
+        corner, base = corners[name], Path(runs) / "core" / name
+        jobs += [Job(("device", name, model), device_job, (corner, model, rg), base / "device" / model)
+                 for model in MODELS]
+        jobs += [Job(("spiral", name, spiral), drain.spiral_table, (spiral, corner), base / "drain" / spiral)
+                 for spiral in drain.SPIRALS]
+        jobs += [Job(("check", name, model, point.name), check_job,
+                     (corner, model, core_check.replace(point, rg=rg), 1),
+                     base / "check" / f"{model}_{point.name}")
+                 for model in CHECK_MODELS for point in core_check.POINTS]
+        jobs += [Job(("variant", name, label), check_job,
+                     (corner, model, core_check.replace(grounded, rg=rg if drawn else 0.0), split),
+                     base / "variants" / label)
+                 for label, model, drawn, split in VARIANTS]
+    return Step(f"core device, drain spirals and half-core checks at {len(names)} corners", CORE, jobs)
+
+
+def core_results(names, results):
+    devices = {}
+    for name in names:
+        ops = {model: results[("device", name, model)] for model in MODELS}
+        spirals = {(spiral, name): results[("spiral", name, spiral)] for spiral in drain.SPIRALS}
+        checks = {(model, point.name): results[("check", name, model, point.name)]
+                  for model in CHECK_MODELS for point in core_check.POINTS}
+        variants = {label: results[("variant", name, label)][1] for label, *_ in VARIANTS}
+        devices[name] = (ops, spirals, checks, variants)
+    return devices
+
+
+# configuration search and start-up margins
+
+# configurations per search job
+SEARCH_CHUNK = 96
+CHOICES = ("drain at AC ground", "drain network")
+
+
+def search_step(ops, spirals):
+    configs = core_study.configurations()
+    jobs = [Job(start, core_study.search, (ops, spirals, configs[start:start + SEARCH_CHUNK]))
+            for start in range(0, len(configs), SEARCH_CHUNK)]
+    return Step(f"configuration search, {len(configs)} configurations at {len(ops)} corners", SEARCH, jobs)
 
 
 def limit_job(op, config, spirals, q, f):
@@ -118,6 +304,22 @@ def coil_job(op, config, spirals, coil, corner):
     return core_study.coil_margin(core_study.half_core(op, config, spirals), coil, corner)
 
 
+def margin_step(ops, spirals, picks):
+    coil = core_study.candidate_coil()
+    corners = core_study.corners_in_order()
+    hot, hot_spirals = ops["ss_hot"], _spirals_at(spirals, "ss_hot")
+    jobs = [Job(("coil", name, label), coil_job,
+                (op, picks[label].config, _spirals_at(spirals, name), coil, corners[name]))
+            for name, op in ops.items() for label in CHOICES]
+    jobs += [Job(("tuning", label, q, c_fixed), tuning_job, (hot, picks[label].config, hot_spirals, q, c_fixed))
+             for label in CHOICES for q in (10.0, 12.0, 15.0) for c_fixed in (20e-15, 40e-15)]
+    jobs += [Job(("limit", label, f, q), limit_job, (hot, picks[label].config, hot_spirals, q, f))
+             for label in CHOICES for f in design.BAND for q in core_study.Q_VALUES]
+    return Step("start-up margin on the coil, primary tuning and capacitance limits", MARGINS, jobs)
+
+
+# helper and closing
+
 HELPERS = ((4.0, 0.125e-3), (4.0, 0.25e-3), (8.0, 0.25e-3), (8.0, 0.5e-3), (16.0, 0.95e-3))
 C_FIXED = 20e-15
 UNIT_RATIO = 2.5
@@ -125,8 +327,14 @@ AMPLITUDES = (0.6, 1.0)
 
 
 def helper_job(name, width, current, workdir):
-    return helper.point(name, helper.helper_size(width), current, core_study.BASIS,
-                        workdir=Path(workdir) / "helper")
+    return helper.point(name, helper.helper_size(width), current, core_study.BASIS, workdir=workdir)
+
+
+def helper_step(names, runs):
+    jobs = [Job((name, width, current), helper_job, (name, width, current),
+                Path(runs) / "helper" / f"{name}_w{width:g}_i{current * 1e3:g}")
+            for name in names for width, current in HELPERS]
+    return Step(f"helper points at {len(names)} corners", HELPER, jobs)
 
 
 def closing_job(op, config, spirals, helper_device, q):
@@ -134,11 +342,41 @@ def closing_job(op, config, spirals, helper_device, q):
     return core_study.closing(model, q, C_FIXED)
 
 
-def run_corners(function, names, workdir, jobs):
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(function, name, str(Path(workdir) / name)) for name in names}
-        return {name: future.result() for name, future in futures.items()}
+def closing_step(ops, spirals, picks, points, q_lowest):
+    options = [None] + [points[("ss_hot", width, current)].operating.device for width, current in HELPERS]
+    jobs = [Job((label, index), closing_job,
+                (ops["ss_hot"], picks[label].config, _spirals_at(spirals, "ss_hot"), device, q_lowest))
+            for label in CHOICES for index, device in enumerate(options)]
+    return Step("closing at ss_hot's lowest code", CLOSING, jobs)
 
+
+# settled transients
+
+TANK_QS = (12.0, 10.0)
+
+
+def corner_transient_job(name, feed_name, workdir):
+    return transient.run(name, feed_name, transient.MODEL, workdir=workdir)
+
+
+def transient_job(q, workdir):
+    corner = core_study.corners_in_order()["tt"]
+    return transient.run("tt", bench=transient.bench_for(corner, q_coil=q), workdir=workdir)
+
+
+def transient_step(runs):
+    base = Path(runs) / "transient"
+    pairs = [(name, "le_tail") for name in transient.CORNERS] + list(transient.EXTRA)
+    jobs = [Job((name, feed_name, None), corner_transient_job, (name, feed_name),
+                base / "corners" / transient.MODEL / f"{name}_{feed_name}")
+            for name, feed_name in pairs]
+    jobs += [Job(("tt", "le_tail", q), transient_job, (q,), base / f"tt_q{q:g}") for q in TANK_QS]
+    return Step(f"settled transients, {len(pairs)} corner and feed pairs and {len(TANK_QS)} tank Qs at tt",
+                TRANSIENT, jobs)
+
+
+def ngspice_steps(names, runs):
+    return core_step(names, runs), transient_step(runs), kit_step(names, runs), helper_step(names, runs)
 
 # tables
 
@@ -302,13 +540,11 @@ def _basis(results):
     return ops, spirals
 
 
-def study_tables(results, folder, jobs):
-    ops, spirals = _basis(results)
+def study_tables(ops, spirals, outcomes, folder):
     rows = spiral_table_rows(spirals)
     table("spirals", f"drain spirals from their lumped model, differential L and Q ({COMMAND})",
           list(rows[0]), rows, folder)
 
-    outcomes = core_study.search(ops, spirals)
     picks = {
         "drain at AC ground": core_study.best(outcomes, drained=False),
         "drain network": core_study.best(outcomes, drained=True),
@@ -397,29 +633,18 @@ def study_tables(results, folder, jobs):
     table("conductance", f"-G of one half core in mS against frequency in GHz ({COMMAND})",
           list(curve_rows[0]), curve_rows, folder)
 
-    coil = core_study.candidate_coil()
-    corners = core_study.corners_in_order()
-    choices = (("drain at AC ground", ground), ("drain network", drained))
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        coil_futures = {(name, label): pool.submit(coil_job, op, outcome.config,
-                                                   _spirals_at(spirals, name), coil, corners[name])
-                        for name, op in ops.items() for label, outcome in choices}
-        tuning_futures = {(label, q, c_fixed): pool.submit(tuning_job, ops["ss_hot"], outcome.config,
-                                                           _spirals_at(spirals, "ss_hot"), q, c_fixed)
-                          for label, outcome in choices for q in (10.0, 12.0, 15.0)
-                          for c_fixed in (20e-15, 40e-15)}
-        limit_futures = {(label, f, q): pool.submit(limit_job, ops["ss_hot"], outcome.config,
-                                                    _spirals_at(spirals, "ss_hot"), q, f)
-                         for label, outcome in choices for f in design.BAND for q in core_study.Q_VALUES}
-        coil_results = {key: future.result() for key, future in coil_futures.items()}
-        tuning_results = {key: future.result() for key, future in tuning_futures.items()}
-        limit_results = {key: future.result() for key, future in limit_futures.items()}
+    return picks
 
+
+def margin_tables(ops, results, folder):
+    tunings = {key[1:]: value for key, value in results.items() if key[0] == "tuning"}
+    limits = {key[1:]: value for key, value in results.items() if key[0] == "limit"}
+    coil = core_study.candidate_coil()
     coil_rows = []
     for name in ops:
         row = {"corner": name}
         for label, key in (("ground", "drain at AC ground"), ("drain", "drain network")):
-            result = coil_results[(name, key)]
+            result = results[("coil", name, key)]
             row.update({"coil_q": result.q, "c_total_ff": result.c_total * 1e15,
                         f"{label}_c_core_ff": result.c_core * 1e15,
                         f"{label}_conductance_ratio": result.conductance_ratio,
@@ -431,7 +656,7 @@ def study_tables(results, folder, jobs):
           list(coil_rows[0]), coil_rows, folder)
 
     tuning_rows = []
-    for (label, q, c_fixed), result in tuning_results.items():
+    for (label, q, c_fixed), result in tunings.items():
         tuning_rows.append({"drain": label, "tank_q": q, "c_fixed_ff": c_fixed * 1e15,
                             "c_low_max_ff": result.c_low_max * 1e15, "c_top_ff": result.c_top * 1e15,
                             "ratio": result.ratio, "share_of_band": result.share_of_band})
@@ -441,7 +666,7 @@ def study_tables(results, folder, jobs):
           list(tuning_rows[0]), tuning_rows, folder)
 
     limit_rows = []
-    for (label, f, q), (limit, g) in limit_results.items():
+    for (label, f, q), (limit, g) in limits.items():
         limit_rows.append({"drain": label, "f_ghz": f / 1e9, "tank_q": q,
                            "c_core_ff": limit.c_core * 1e15, "c_total_ff": limit.c_total * 1e15,
                            "share": limit.share, "margin_core_only": limit.margin_at_core,
@@ -449,7 +674,6 @@ def study_tables(results, folder, jobs):
     table("limits", f"ss_hot: the most capacitance a side may hold with start-up margin (1/k) "
           f"{core_study.MARGIN:g}, and with conductance ratio {core_study.MARGIN:g}, at the band's "
           f"ends ({COMMAND})", list(limit_rows[0]), limit_rows, folder)
-    return picks
 
 
 def lowest_code_table(kit_parts, folder):
@@ -472,21 +696,7 @@ def lowest_code_table(kit_parts, folder):
                                   0.1).q_tank
 
 
-def helper_tables(names, results, picks, q_lowest, folder, workdir, jobs):
-    ops, spirals = _basis(results)
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {(name, width, current): pool.submit(helper_job, name, width, current, workdir)
-                   for name in names for width, current in HELPERS}
-        points = {key: future.result() for key, future in futures.items()}
-        options = [None] + [points[("ss_hot", width, current)] for width, current in HELPERS]
-        closing_futures = {(label, index): pool.submit(
-            closing_job, ops["ss_hot"], outcome.config, _spirals_at(spirals, "ss_hot"),
-            None if option is None else option.operating.device, q_lowest)
-            for label, outcome in (("drain at AC ground", picks["drain at AC ground"]),
-                                   ("drain network", picks["drain network"]))
-            for index, option in enumerate(options)}
-        closings = {key: future.result() for key, future in closing_futures.items()}
-
+def helper_tables(points, closings, folder):
     coil = core_study.candidate_coil()
     c_side = 1 / ((2 * math.pi * 24e9) ** 2 * coil.l / 2)
     resistance = helper.tank_resistance(c_side, core_study.DESIGN_Q, 24e9)
@@ -534,22 +744,9 @@ def helper_tables(names, results, picks, q_lowest, folder, workdir, jobs):
           f"({COMMAND})", list(closing_rows[0]), closing_rows, folder)
 
 
-TANK_QS = (12.0, 10.0)
-
-
-def transient_job(q, workdir):
-    corner = core_study.corners_in_order()["tt"]
-    return transient.run("tt", bench=transient.bench_for(corner, q_coil=q), workdir=workdir)
-
-
-def transient_tables(folder, workdir, jobs):
-    results = [(name, feed_name, model, result, None)
-               for name, feed_name, model, result in transient.table(jobs=jobs, workdir=Path(workdir) / "corners")]
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {q: pool.submit(transient_job, q, Path(workdir) / f"tt_q{q:g}") for q in TANK_QS}
-        results += [("tt", "le_tail", transient.MODEL, future.result(), q) for q, future in futures.items()]
+def transient_tables(results, folder):
     rows = []
-    for _, _, _, result, q in results:
+    for (_, _, q), result in results.items():
         row = {"tank_q": f"{q:g}" if q else f"coil {result.bias.corner}", **transient.row(result)}
         rows.append(row)
     k_coil, k_drain = transient.couplings()
@@ -571,24 +768,41 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     names = args.corners.split(",")
     start = time.time()
+    executor = futures.ProcessPoolExecutor(max_workers=args.jobs, initializer=count_runs)
+    pool = Pool(executor, args.jobs)
     try:
-        kit_parts = run_corners(corner_parts, names, Path(args.workdir) / "parts", args.jobs)
+        steps = [pool.submit(step) for step in ngspice_steps(names, Path(args.workdir))]
+        core_runs, transient_runs, kit_runs, helper_runs = steps
+
+        devices = core_results(names, pool.wait(core_runs))
+        failures = device_tables(devices, folder)
+        ops, spirals = _basis(devices)
+        search = pool.submit(search_step(ops, spirals))
+        outcomes = [outcome for chunk in pool.wait(search).values() for outcome in chunk]
+        picks = study_tables(ops, spirals, outcomes, folder)
+        margins = pool.submit(margin_step(ops, spirals, picks))
+
+        kit_parts = kit_results(names, pool.wait(kit_runs))
         parts_tables(kit_parts, folder)
         varactor_tables(kit_parts, folder)
         feed_tables(kit_parts, folder)
-        devices = run_corners(device_points, names, Path(args.workdir) / "core", args.jobs)
-        failures = device_tables(devices, folder)
-        picks = study_tables(devices, folder, args.jobs)
         q_lowest = lowest_code_table(kit_parts, folder)
-        helper_tables(names, devices, picks, q_lowest, folder, Path(args.workdir) / "helper", args.jobs)
-        transient_tables(folder, Path(args.workdir) / "transient", args.jobs)
+        points = pool.wait(helper_runs)
+        closing = pool.submit(closing_step(ops, spirals, picks, points, q_lowest))
+
+        margin_tables(ops, pool.wait(margins), folder)
+        helper_tables(points, pool.wait(closing), folder)
+        transient_tables(pool.wait(transient_runs), folder)
     except (core.CoreError, kit.KitError, core_study.StudyError, drain.DrainError, parts.PartsError,
-            varactor.VaractorError, feed.FeedError, helper.HelperError, transient.TransientError) as error:
-        print(f"FAIL core study: {error}")
+            varactor.VaractorError, feed.FeedError, helper.HelperError, transient.TransientError,
+            BrokenProcessPool) as error:
+        print(f"FAIL core study: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
+    finally:
+        executor.shutdown(wait=True, cancel_futures=True)
     print(f"core study took {time.time() - start:.0f} s")
     if failures:
-        print(f"FAIL core study: the half-core model departs from ngspice at {failures} points")
+        print(f"FAIL core study: the half-core model departs from ngspice at {failures} points", file=sys.stderr)
         return 1
     print("PASS core study")
     return 0
