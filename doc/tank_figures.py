@@ -223,7 +223,11 @@ def main(argv=None):
     parser.add_argument("--tables-only", action="store_true", help="skip the plots")
     args = parser.parse_args(argv)
     folder = Path(args.out)
-    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        print(f"FAIL tank figures: cannot write {folder}: {error.strerror or error}", file=sys.stderr)
+        return 1
 
     results = {}
     failed = []
@@ -232,19 +236,26 @@ def main(argv=None):
             for name in SWEEPS:
                 results[name] = evaluate(name, workdir)
                 failed += disagreements(results[name][1], TOLERANCE)
-    except (CheckError, tank.TankError) as error:
-        print(f"FAIL tank figures: {error}")
+    except (CheckError, tank.TankError, OSError) as error:
+        print(f"FAIL tank figures: {error}", file=sys.stderr)
         return 1
 
-    for name, (labels, table) in results.items():
-        write_table(folder / f"{name}.csv", labels, table)
-    (folder / "summary.rst").write_text(summary(results))
-    if not args.tables_only:
-        plot(results, folder)
+    try:
+        for name, (labels, table) in results.items():
+            write_table(folder / f"{name}.csv", labels, table)
+        (folder / "summary.rst").write_text(summary(results))
+        if not args.tables_only:
+            plot(results, folder)
+    except OSError as error:
+        print(f"FAIL tank figures: {error}", file=sys.stderr)
+        return 1
+    except ImportError as error:
+        print(f"FAIL tank figures: cannot plot: {error}", file=sys.stderr)
+        return 1
     for name, (_, table) in results.items():
         print(f"{name}: {len(table)} points")
     if failed:
-        print("FAIL tank figures: " + "; ".join(failed))
+        print("FAIL tank figures: " + "; ".join(failed), file=sys.stderr)
         return 1
     print("PASS tank figures: the exact form agrees with ngspice at every point")
     return 0

@@ -102,11 +102,10 @@ def main(argv=None):
     try:
         problems = check(args.gds, args.top, args.group)
     except InspectError as error:
-        print(f"FAIL guard ring: {error}")
+        print(f"FAIL guard ring: {error}", file=sys.stderr)
         return 2
-    for problem in problems:
-        print(f"FAIL guard ring: {problem}")
     if problems:
+        print("FAIL guard ring: " + "; ".join(problems), file=sys.stderr)
         return 1
     print(f"PASS guard ring: every gate of {args.group} in {args.top} is enclosed")
     return 0

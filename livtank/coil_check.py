@@ -14,6 +14,8 @@ FREQUENCY = 24e9
 L_TOLERANCE = 0.05
 Q_TOLERANCE = 0.15
 K_TOLERANCE = 0.03
+# the out-of-tolerance figures are this open row of signoff/pending
+PENDING_ROW = "livtank:coil:model_agreement"
 
 
 class CheckError(RuntimeError):
@@ -26,6 +28,7 @@ class Row:
     figure: str
     model: float
     solver: float
+    conductor: str = "-"
 
     @property
     def error(self):
@@ -64,7 +67,8 @@ def compare(report, builder=coil_candidates.build):
     Q is compared only with conductors solved as volumes: the surface-impedance
     model overstates top-metal Q, so its Q is reported but not judged.
     """
-    judge_q = report.run is None or report.run.conductor_model == "volume"
+    conductor = "-" if report.run is None else report.run.conductor_model
+    judge_q = report.run is None or conductor == "volume"
     rows = []
     for candidate in report.candidates:
         try:
@@ -87,25 +91,26 @@ def compare(report, builder=coil_candidates.build):
             ours = model_point(model)
         except coil_em.EmError as error:
             # a model that is not inductive where the solver is cannot agree with it
-            rows.append(Row(candidate.name, f"L {error}", math.nan, 1.0))
+            rows.append(Row(candidate.name, f"L {error}", math.nan, 1.0, conductor))
             continue
         for name in model.windings:
-            rows.append(Row(candidate.name, f"L {name}", ours.l_h[name], point.l_h[name]))
+            rows.append(Row(candidate.name, f"L {name}", ours.l_h[name], point.l_h[name], conductor))
             if judge_q:
-                rows.append(Row(candidate.name, f"Q {name}", ours.q[name], point.q[name]))
+                rows.append(Row(candidate.name, f"Q {name}", ours.q[name], point.q[name], conductor))
         for pair, value in point.k.items():
-            rows.append(Row(candidate.name, f"k {pair}", ours.k[pair], value))
+            rows.append(Row(candidate.name, f"k {pair}", ours.k[pair], value, conductor))
     return rows
 
 
 def table(rows):
-    lines = [f"{'candidate':24} {'figure':10} {'model':>12} {'solver':>12} {'error':>8}  limit"]
+    lines = [f"{'candidate':24} {'conductor':9} {'figure':10} {'model':>12} {'solver':>12} "
+             f"{'error':>8}  limit"]
     for row in rows:
         scale = 1e12 if row.figure.startswith("L ") else 1
         error = f"{row.error:+.3f}" if row.figure.startswith("k ") else f"{100 * row.error:+.1f}%"
         limit = f"{row.limit:.2f}" if row.figure.startswith("k ") else f"{100 * row.limit:.0f}%"
         mark = "" if row.agrees else "  OUT"
-        lines.append(f"{row.candidate:24} {row.figure:10} {row.model * scale:12.4g} "
+        lines.append(f"{row.candidate:24} {row.conductor:9} {row.figure:10} {row.model * scale:12.4g} "
                      f"{row.solver * scale:12.4g} {error:>8}  {limit}{mark}")
     return "\n".join(lines)
 
@@ -118,16 +123,17 @@ def main(argv=None):
     try:
         for path in args.reports:
             rows += compare(coil_em.read_report(path))
-    except (CheckError, coil_em.EmReportError, coil.CoilError) as error:
-        print(f"FAIL coil model: {error}")
+    except (CheckError, coil_em.EmError, coil.CoilError, OSError) as error:
+        print(f"FAIL coil model: {error}", file=sys.stderr)
         return 1
     if not rows:
-        print("FAIL coil model: the report holds no figures")
+        print("FAIL coil model: the report holds no figures", file=sys.stderr)
         return 1
     print(table(rows))
     out = [row for row in rows if not row.agrees]
     if out:
-        print(f"FAIL coil model: {len(out)} of {len(rows)} figures outside the tolerance")
+        print(f"FAIL coil model: {len(out)} of {len(rows)} figures outside the tolerance "
+              f"(the open row {PENDING_ROW} in signoff/pending)", file=sys.stderr)
         return 1
     print(f"PASS coil model: {len(rows)} figures within L 5 %, Q 15 %, k 0.03 of the solver")
     return 0

@@ -62,22 +62,49 @@ class Row:
 
 
 def read_points(path):
-    """Points from a CSV file with the COLUMNS header; '#' starts a comment line."""
+    """Points from a CSV file with the COLUMNS header; '#' starts a comment line.
+
+    Every message names the line of the file. A byte-order mark before the header is dropped.
+    """
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
-        raise CheckError(f"{path}: header must be {','.join(COLUMNS)}")
+        raise CheckError(f"{path}: {'not a file' if path.exists() else 'no such file'}")
+    try:
+        text = path.read_text(encoding="utf-8-sig")
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: {error}") from None
+    # read_text gives LF newlines, and splitlines would also break at form feeds
+    lines = [(number, line) for number, line in enumerate(text.split("\n"), start=1)
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise CheckError(f"{path}: no header")
+    try:
+        records = [(number, next(csv.reader([line]))) for number, line in lines]
+    except csv.Error as error:
+        raise CheckError(f"{path}: {error}") from None
+    (number, header), records = records[0], records[1:]
+    if header != COLUMNS:
+        raise CheckError(f"{path}: line {number}: header {lines[0][1]!r} read, "
+                         f"{','.join(COLUMNS)!r} expected")
     points = []
-    for number, record in enumerate(reader, start=2):
-        if None in record or any(value is None or value == "" for value in record.values()):
-            raise CheckError(f"{path}: row {number} does not have {len(COLUMNS)} fields")
-        try:
-            values = {key: float(record[key]) for key in COLUMNS[1:]}
-        except ValueError as error:
-            raise CheckError(f"{path}: row {number}: {error}") from None
+    first_line = {}
+    for number, fields in records:
+        if len(fields) != len(COLUMNS):
+            raise CheckError(f"{path}: line {number} has {len(fields)} fields, not {len(COLUMNS)}")
+        record = dict(zip(COLUMNS, fields))
+        empty = [key for key, value in record.items() if not value.strip()]
+        if empty:
+            raise CheckError(f"{path}: line {number}: no value for {', '.join(empty)}")
+        if record["name"] in first_line:
+            raise CheckError(f"{path}: line {number}: point {record['name']} repeats "
+                             f"line {first_line[record['name']]}")
+        first_line[record["name"]] = number
+        values = {}
+        for key in COLUMNS[1:]:
+            try:
+                values[key] = float(record[key])
+            except ValueError:
+                raise CheckError(f"{path}: line {number}: {key} {record[key]!r} is not a number") from None
         try:
             points.append(Point(
                 name=record["name"],
@@ -88,12 +115,9 @@ def read_points(path):
                 f=values["f_ghz"] * 1e9,
             ))
         except tank.TankError as error:
-            raise CheckError(f"{path}: row {number}: {error}") from None
+            raise CheckError(f"{path}: line {number}: {error}") from None
     if not points:
         raise CheckError(f"{path}: no points")
-    names = [point.name for point in points]
-    if len(set(names)) != len(names):
-        raise CheckError(f"{path}: point names repeat")
     return points
 
 
@@ -145,8 +169,11 @@ def simulate(points, workdir, ngspice="ngspice"):
     if program is None:
         raise CheckError(f"{ngspice} is not installed")
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "tank.sp").write_text(deck(points))
+    try:
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / "tank.sp").write_text(deck(points))
+    except OSError as error:
+        raise CheckError(f"cannot write in {workdir}: {error.strerror or error}") from None
     try:
         result = subprocess.run([program, "-b", "tank.sp"], cwd=workdir, capture_output=True,
                                 text=True, timeout=HANG_GUARD_S, check=False)
@@ -226,13 +253,13 @@ def main(argv=None):
             with tempfile.TemporaryDirectory() as workdir:
                 impedances = simulate(points, workdir)
         table = rows(points, impedances)
-    except (CheckError, tank.TankError) as error:
-        print(f"FAIL tank agreement: {error}")
+    except (CheckError, tank.TankError, OSError) as error:
+        print(f"FAIL tank agreement: {error}", file=sys.stderr)
         return 1
     print(report(table))
     failed = disagreements(table)
     if failed:
-        print("FAIL tank agreement: " + "; ".join(failed))
+        print("FAIL tank agreement: " + "; ".join(failed), file=sys.stderr)
         return 1
     print(f"PASS tank agreement: {len(table)} points within {100 * TOLERANCE:g} % in Q and L")
     return 0

@@ -264,6 +264,15 @@ def report(result):
     return "\n".join(lines)
 
 
+def final_line(count, failed):
+    """The last line of a run, and whether it passes; `failed` names the cases that did not match."""
+    if failed:
+        return False, f"FAIL spiral LVS: {len(failed)} of {count} cases fail ({', '.join(failed)})"
+    if count == 0:
+        return False, "FAIL spiral LVS: no cases ran"
+    return True, f"PASS spiral LVS: {count} cases match"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "spiral_lvs",
@@ -273,23 +282,26 @@ def main(argv=None):
     try:
         deck = find_deck(os.environ.get("PDK_ROOT"))
     except LvsError as error:
-        print(f"FAIL: {error}", file=sys.stderr)
+        print(f"FAIL spiral LVS: {error}", file=sys.stderr)
         return 1
     python = os.environ.get("PYTHON_EXE") or sys.executable
 
-    failures = []
+    failed = []
     for case in CASES:
         try:
             result = run_case(case, args.out / case.name, deck, python)
-        except LvsError as error:
-            failures.append(str(error))
+        except (LvsError, OSError, RuntimeError) as error:
+            detail = str(error)
+            print(detail if detail.startswith(case.name) else f"{case.name}: {detail}", file=sys.stderr)
+            failed.append(case.name)
             continue
         print(report(result))
         if not result.matched:
-            failures.append(f"{case.name}: layout and schematic do not match")
-    for failure in failures:
-        print(f"FAIL: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+            print(f"{case.name}: layout and schematic do not match", file=sys.stderr)
+            failed.append(case.name)
+    passed, line = final_line(len(CASES), failed)
+    print(line, file=sys.stdout if passed else sys.stderr)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

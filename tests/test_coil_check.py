@@ -80,4 +80,23 @@ def test_cli_fails_on_a_missing_or_garbled_report(case):
     completed = subprocess.run([sys.executable, "-m", "livtank.coil_check", str(path)],
                                cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert completed.returncode == 1
-    assert completed.stdout.startswith("FAIL coil model")
+    assert completed.stderr.startswith("FAIL coil model")
+    assert len(completed.stderr.splitlines()) == 1
+
+
+def test_table_names_each_row_conductor_model(figures):
+    run = coil_em.read_report(ROOT / "doc" / "coil_em" / "volume.toml").run
+    rows = coil_check.compare(coil_em.Report(run, report(*figures).candidates))
+    lines = coil_check.table(rows).splitlines()
+    assert lines[0].split()[:3] == ["candidate", "conductor", "figure"]
+    assert all(line.split()[:2] == [NAME, "volume"] for line in lines[1:])
+
+
+def test_figures_outside_the_tolerance_name_the_pending_row(figures, monkeypatch, capsys):
+    monkeypatch.setattr(coil_em, "read_report", lambda path: report(*figures, scale_l=1 / 1.06))
+    assert coil_check.main(["planted.toml"]) == 1
+    captured = capsys.readouterr()
+    assert "FAIL" not in captured.out
+    assert captured.err == ("FAIL coil model: 3 of 9 figures outside the tolerance (the open row "
+                            "livtank:coil:model_agreement in signoff/pending)\n")
+    assert coil_check.PENDING_ROW in (ROOT / "signoff" / "pending").read_text().split()

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -379,6 +380,24 @@ def test_lvs_needs_one_verdict(log):
 def test_lvs_needs_the_kit(tmp_path):
     with pytest.raises(spiral_lvs.LvsError, match="no LVS runner"):
         spiral_lvs.find_deck(str(tmp_path / "nokit"))
+
+
+def test_lvs_final_line_passes_only_when_every_case_matches():
+    assert spiral_lvs.final_line(2, []) == (True, "PASS spiral LVS: 2 cases match")
+    passed, line = spiral_lvs.final_line(2, ["spiral_inductor3"])
+    assert not passed
+    assert line == "FAIL spiral LVS: 1 of 2 cases fail (spiral_inductor3)"
+    assert spiral_lvs.final_line(0, [])[0] is False
+
+
+def test_lvs_without_the_kit_ends_in_one_fail_line(tmp_path):
+    completed = subprocess.run([sys.executable, str(ROOT / "scripts" / "spiral_lvs.py"),
+                                "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True,
+                               env=dict(os.environ, PDK_ROOT=str(tmp_path / "nokit")), check=False)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert completed.stderr.splitlines() == [
+        f"FAIL spiral LVS: no LVS runner at $PDK_ROOT/{spiral_lvs.DECK}"]
 
 
 @pytest.mark.parametrize("case", spiral_lvs.CASES, ids=lambda case: case.name)

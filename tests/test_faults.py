@@ -27,4 +27,5 @@ def test_removed_guard_ring_is_caught(tmp_path):
     checked = run([python(), "drc/guard_ring.py", str(gds), "--top", "core_pair",
                    "--group", "core_pair"], cwd=copy)
     assert checked.returncode == 1
-    assert "FAIL guard ring" in checked.stdout
+    assert checked.stderr.startswith("FAIL guard ring")
+    assert len(checked.stderr.splitlines()) == 1

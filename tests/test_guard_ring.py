@@ -125,11 +125,13 @@ def test_command_line_exit_codes(core_pair_gds, tmp_path):
     assert good.returncode == 0 and good.stdout.startswith("PASS")
     missing = run([python(), script, str(tmp_path / "absent.gds"), "--top", "core_pair",
                    "--group", "core_pair"])
-    assert missing.returncode != 0 and "FAIL" in missing.stdout
+    assert missing.returncode != 0 and missing.stderr.startswith("FAIL guard ring")
+    assert len(missing.stderr.splitlines()) == 1 and missing.stdout == ""
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a layout at all")
     bad = run([python(), script, str(garbled), "--top", "core_pair", "--group", "core_pair"])
-    assert bad.returncode != 0 and "FAIL" in bad.stdout
+    assert bad.returncode != 0 and bad.stderr.startswith("FAIL guard ring")
+    assert len(bad.stderr.splitlines()) == 1 and bad.stdout == ""
 
 
 def test_metal_over_gates_joined_to_the_ring_still_passes(tmp_path):

@@ -133,7 +133,7 @@ def test_ngspice_error_or_unparsable_output_fails(tmp_path, two_points, script, 
 def test_main_fails_when_ngspice_is_missing(capsys, monkeypatch):
     monkeypatch.setenv("PATH", "")
     assert main([str(POINTS_CSV)]) == 1
-    assert "FAIL tank agreement" in capsys.readouterr().out
+    assert capsys.readouterr().err.startswith("FAIL tank agreement")
 
 
 # the points file
@@ -147,9 +147,11 @@ GOOD = "a,24,100,100,100,0.65,1,1,100,100,0.3,0.3,0.3\n"
     (HEADER.replace("k23", "kc"), "header"),
     (HEADER + "a,24,100,100,100,0.65,1,1,100,100,0.3,0.3\n", "fields"),
     (HEADER + "a,24,100,100,100,0.65,1,1,100,100,0.3,0.3,0.3,9\n", "fields"),
-    (HEADER + "a,24,100,100,100,0.65,1,1,100,100,0.3,0.3,x\n", "row 2"),
+    (HEADER + "a,24,100,100,100,0.65,1,1,100,100,0.3,0.3,x\n", "line 2"),
     (HEADER + "a,24,100,100,100,0.65,1,1,100,100,0.3,0.3,1.0\n", "k23"),
-    (HEADER + "a,0,100,100,100,0.65,1,1,100,100,0.3,0.3,0.3\n", "row 2"),
+    (HEADER + "a,0,100,100,100,0.65,1,1,100,100,0.3,0.3,0.3\n", "line 2"),
+    (HEADER + "a,24,100,100,100,0.65,1,1,100,100,0.3,,0.3\n", "no value for k13"),
+    ("", "no header"),
     (HEADER + GOOD + GOOD, "repeat"),
 ])
 def test_garbled_points_file_fails(tmp_path, text, message):
@@ -159,10 +161,80 @@ def test_garbled_points_file_fails(tmp_path, text, message):
         read_points(path)
 
 
+# comment, header, good row, blank line, comment, then the row under test on line 6
+def _with_comments(row, newline="\n"):
+    return newline.join(["# points", HEADER.strip(), GOOD.strip(), "", "# next", row, ""])
+
+
+@pytest.mark.parametrize("newline", ["\n", "\r\n"])
+def test_garbled_value_names_its_file_line(tmp_path, newline):
+    path = tmp_path / "points.csv"
+    path.write_bytes(_with_comments("b,24,100,100,100,0.65,1,1,100,100,0.3,0.3,x",
+                                    newline).encode())
+    with pytest.raises(CheckError, match=r": line 6: k23 'x' is not a number$"):
+        read_points(path)
+
+
+def test_short_row_names_its_file_line(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_text(_with_comments("b,24,100,100,100,0.65,1,1,100,100,0.3,0.3"))
+    with pytest.raises(CheckError, match=r": line 6 has 12 fields, not 13$"):
+        read_points(path)
+
+
+def test_repeated_name_names_both_lines(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_text(_with_comments(GOOD.strip()))
+    with pytest.raises(CheckError, match=r": line 6: point a repeats line 3$"):
+        read_points(path)
+
+
+def test_refused_header_shows_the_text_read(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_text("# points\n" + HEADER.replace("k23", "kc") + GOOD)
+    expected = HEADER.strip()
+    with pytest.raises(CheckError) as refused:
+        read_points(path)
+    assert str(refused.value) == (f"{path}: line 2: header {HEADER.strip().replace('k23', 'kc')!r} "
+                                  f"read, {expected!r} expected")
+
+
+def test_byte_order_mark_before_the_header_is_dropped(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_bytes(b"\xef\xbb\xbf" + (HEADER + GOOD).encode())
+    assert [point.name for point in read_points(path)] == ["a"]
+
+
+def test_byte_order_mark_past_the_start_is_shown(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_bytes(b"# points\n\xef\xbb\xbf" + (HEADER + GOOD).encode())
+    with pytest.raises(CheckError, match=r"line 2: header '\\ufeffname,"):
+        read_points(path)
+
+
+def test_points_file_not_in_utf8_fails(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_bytes(b"\xff\xfe" + HEADER.encode("utf-16-le"))
+    with pytest.raises(CheckError, match="codec"):
+        read_points(path)
+
+
 def test_missing_points_file_fails(tmp_path, capsys):
     with pytest.raises(CheckError, match="no such file"):
         read_points(tmp_path / "none.csv")
     assert main([str(tmp_path / "none.csv")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == f"FAIL tank agreement: {tmp_path / 'none.csv'}: no such file\n"
+
+
+def test_unwritable_workdir_fails_in_one_line(tmp_path, capsys):
+    (tmp_path / "file.txt").write_text("")
+    assert main([str(POINTS_CSV), "--workdir", str(tmp_path / "file.txt" / "run")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("FAIL tank agreement: cannot write in ")
+    assert len(captured.err.splitlines()) == 1
 
 
 def test_deck_ties_every_secondary_and_skips_zero_elements():

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from livtank import coil
+from livtank.cells import WriteError, make_folder, write_layout, write_text
 from livtank.layout import tech
 from livtank.layout.coils import triple_coil
 
@@ -50,19 +51,23 @@ def build(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="writes NAME.gds and NAME.model.sp for each candidate")
-    parser.add_argument("--only", nargs="*", default=None)
+    parser.add_argument("--only", nargs="*", default=None, choices=list(CANDIDATES))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in args.only or CANDIDATES:
-        layout, cell = build(name)
-        gds = folder / f"{name}.gds"
-        layout.write(str(gds))
-        model = coil.build_model(coil.read_drawing(layout, cell))
-        (folder / f"{name}.model.sp").write_text(coil.spice_model(model, source=str(gds)))
-        summary = ", ".join(f"{w} {model.inductance[i, i] * 1e12:.0f} pH Q {model.quality(w):.1f}"
-                            for i, w in enumerate(model.windings))
-        print(f"{name}: {summary}")
+    try:
+        make_folder(folder)
+        for name in args.only or CANDIDATES:
+            layout, cell = build(name)
+            gds = folder / f"{name}.gds"
+            write_layout(layout, gds)
+            model = coil.build_model(coil.read_drawing(layout, cell))
+            write_text(folder / f"{name}.model.sp", coil.spice_model(model, source=str(gds)))
+            summary = ", ".join(f"{w} {model.inductance[i, i] * 1e12:.0f} pH Q {model.quality(w):.1f}"
+                                for i, w in enumerate(model.windings))
+            print(f"{name}: {summary}")
+    except WriteError as error:
+        print(f"coil_candidates: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

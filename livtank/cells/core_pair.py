@@ -5,6 +5,7 @@ import sys
 
 import klayout.db as kdb
 
+from livtank.cells import WriteError, write_layout
 from livtank.layout import tech
 from livtank.layout.pair import PairSpec, draw_pair
 
@@ -24,7 +25,11 @@ def main(argv=None):
     parser.add_argument("gds")
     args = parser.parse_args(argv)
     layout, cell = build()
-    layout.write(args.gds)
+    try:
+        write_layout(layout, args.gds)
+    except WriteError as error:
+        print(f"core_pair: {error}", file=sys.stderr)
+        return 1
     print(f"{cell.name}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
     return 0
 

@@ -165,11 +165,11 @@ def main(argv=None):
                 print(report(name, point, comparisons, gain))
                 failed += [f"{name} {point.name} {text}" for row in [*comparisons, gain]
                            for text in row.failures()]
-    except (core.CoreError, kit.KitError) as error:
-        print(f"FAIL core admittance: {error}")
+    except (core.CoreError, kit.KitError, OSError) as error:
+        print(f"FAIL core admittance: {error}", file=sys.stderr)
         return 1
     if failed:
-        print("FAIL core admittance: " + "; ".join(failed))
+        print("FAIL core admittance: " + "; ".join(failed), file=sys.stderr)
         return 1
     print("PASS core admittance: model within the tolerance of ngspice at every point")
     return 0

@@ -490,8 +490,8 @@ def main(argv=None):
     start = time.perf_counter()
     try:
         rows = table(models=tuple(args.models.split(",")), jobs=args.jobs, workdir=args.workdir, strict=False)
-    except (TransientError, core.CoreError) as error:
-        print(f"FAIL core transient: {error}")
+    except (TransientError, core.CoreError, OSError) as error:
+        print(f"FAIL core transient: {error}", file=sys.stderr)
         return 1
     print(",".join(COLUMNS))
     failed = []
@@ -503,7 +503,7 @@ def main(argv=None):
         print(",".join(cells[column] for column in COLUMNS))
     print(f"{len(rows)} runs on {args.jobs} workers in {time.perf_counter() - start:.0f} s")
     if failed:
-        print("FAIL core transient: " + "; ".join(failed))
+        print("FAIL core transient: " + "; ".join(failed), file=sys.stderr)
         return 1
     print("PASS core transient: every run oscillates and settles")
     return 0
