@@ -55,14 +55,18 @@ def test_make_builds_a_clean_tree_without_an_installed_livtank(clean_tree):
     assert (tree / "build" / "xschem" / "core_pair.spice").is_file()
 
 
+def run_make(*args, environment=None):
+    """make in ROOT as a user runs it: not as a sub-make of the make that runs these tests."""
+    environment = {key: value for key, value in (environment or os.environ).items()
+                   if key not in ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")}
+    return subprocess.run([need("make"), *args], cwd=ROOT, env=environment, capture_output=True, text=True,
+                          check=False)
+
+
 # set-up stamp
 
-def make_setup(*args):
-    return subprocess.run([need("make"), *args], cwd=ROOT, capture_output=True, text=True, check=False)
-
-
 def test_a_fresh_environment_is_made_and_installed(tmp_path):
-    planned = make_setup("-n", "setup", f"VENV={tmp_path / 'fresh'}")
+    planned = run_make("-n", "setup", f"VENV={tmp_path / 'fresh'}")
     assert planned.returncode == 0, planned.stderr
     assert f"-m venv {tmp_path / 'fresh'}" in planned.stdout
     assert f"{tmp_path / 'fresh'}/bin/python -m pip install" in planned.stdout
@@ -78,19 +82,19 @@ def test_the_stamp_follows_the_interpreter(tmp_path):
     now = time.time()
     os.utime(interpreter, (now - 10, now - 10))
     os.utime(stamp, (now, now))
-    assert make_setup("-q", "setup", f"VENV={environment}").returncode == 0
+    assert run_make("-q", "setup", f"VENV={environment}").returncode == 0
 
     # a newer interpreter in the same place
     os.utime(interpreter, (now + 10, now + 10))
-    assert make_setup("-q", "setup", f"VENV={environment}").returncode == 1
+    assert run_make("-q", "setup", f"VENV={environment}").returncode == 1
 
     # the stamp deleted with its environment
     shutil.rmtree(environment)
-    assert make_setup("-q", "setup", f"VENV={environment}").returncode == 1
+    assert run_make("-q", "setup", f"VENV={environment}").returncode == 1
 
 
 def test_the_project_environment_is_up_to_date():
-    result = make_setup("-q", "setup", f"VENV={project_environment()}")
+    result = run_make("-q", "setup", f"VENV={project_environment()}")
     assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -134,10 +138,8 @@ def test_kit_check_names_a_missing_tool(tmp_path):
 
 
 def test_make_signoff_runs_the_kit_check_first(tmp_path):
-    result = subprocess.run([need("make"), "-n", "signoff"], cwd=ROOT, capture_output=True, text=True,
-                            check=False)
+    result = run_make("-n", "signoff")
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[0] == "bash scripts/check-kit.sh"
-    failed = subprocess.run([need("make"), "kit-check"], cwd=ROOT, env=dict(os.environ, PDK_ROOT=str(tmp_path)),
-                            capture_output=True, text=True, check=False)
+    failed = run_make("kit-check", environment=dict(os.environ, PDK_ROOT=str(tmp_path)))
     assert failed.returncode != 0 and "PDK_ROOT" in failed.stderr
