@@ -5,12 +5,25 @@ These tables track the findings of the plan review (R1 to R10), the cases of
 a second review of the plan (S1 to S6), and the findings of two later reviews,
 one of the next work items and one of the helper pair (R11 to R22). Each entry
 gives the case that fails, how much it matters, the fix now in the plan, and
-the test or run that will show it gone. So far the core NMOS pair
-``core_pair`` is built (layout, schematic, and signoff DRC, LVS and
-extraction) together with the guard-ring rule check. The passivity bound of
-R12 is covered by the tank analysis (``livtank.tank``) and its tests. Every
-other test below waits for a part that does not exist yet and is marked
-pending. Each pending part also has its row in ``signoff/pending``.
+the test or run that will show it gone.
+
+Built today:
+
+- ``core_pair``, the core's NMOS pair, with its schematic, signed off in
+  signoff's DRC, LVS and extraction, and the guard-ring rule check with its
+  planted fault.
+- The tank analysis (``livtank.tank``, Eq. (2) exact and Eq. (8) to (10))
+  with its ngspice check; the passivity bound of R12 is tested there.
+- The spiral and triple-coil primitives, the lumped coil model read back
+  from the GDS, and the field-solver reports of the coil candidates. The
+  model does not yet agree with the solver (row
+  ``livtank:coil:model_agreement``).
+- The core study of the common-drain form (``make study``), whose findings
+  close this page.
+
+No cell of the VCO beyond ``core_pair`` is drawn yet, and no specification
+bench exists. Every test below that waits for such a part is marked
+pending, and each pending part has its row in ``signoff/pending``.
 
 The second review's cases were found by reading the plan, and none of the
 blocks they concern can be simulated yet. We therefore checked each one with
