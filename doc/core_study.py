@@ -355,8 +355,8 @@ def closing_step(ops, spirals, picks, points, q_lowest):
 TANK_QS = (12.0, 10.0)
 
 
-def corner_transient_job(name, feed_name, workdir):
-    return transient.run(name, feed_name, transient.MODEL, workdir=workdir)
+def corner_transient_job(name, feed_name, model, workdir):
+    return transient.run(name, feed_name, model, workdir=workdir)
 
 
 def transient_job(q, workdir):
@@ -366,12 +366,11 @@ def transient_job(q, workdir):
 
 def transient_step(runs):
     base = Path(runs) / "transient"
-    pairs = [(name, "le_tail") for name in transient.CORNERS] + list(transient.EXTRA)
-    jobs = [Job((name, feed_name, None), corner_transient_job, (name, feed_name),
-                base / "corners" / transient.MODEL / f"{name}_{feed_name}")
-            for name, feed_name in pairs]
+    tasks = transient.table_tasks(workdir=base / "corners")
+    jobs = [Job((name, feed_name, None), corner_transient_job, (name, feed_name, model), folder)
+            for name, feed_name, model, folder in tasks]
     jobs += [Job(("tt", "le_tail", q), transient_job, (q,), base / f"tt_q{q:g}") for q in TANK_QS]
-    return Step(f"settled transients, {len(pairs)} corner and feed pairs and {len(TANK_QS)} tank Qs at tt",
+    return Step(f"settled transients, {len(tasks)} corner and feed pairs and {len(TANK_QS)} tank Qs at tt",
                 TRANSIENT, jobs)
 
 

@@ -435,17 +435,22 @@ def _job(task):
         return TransientError(str(error))
 
 
+def table_tasks(corners=CORNERS, extra=EXTRA, models=(MODEL,), workdir=None):
+    """The table's runs as (corner, feed, model, run folder): the corners with the current
+    source, then the extra (corner, feed) pairs, for each model."""
+    base = Path(workdir) if workdir is not None else RUNS / "table"
+    pairs = [(name, "le_tail") for name in corners] + list(extra)
+    return [(name, feed_name, model, base / model / f"{name}_{feed_name}")
+            for model in models for name, feed_name in pairs]
+
+
 def table(corners=CORNERS, extra=EXTRA, models=(MODEL,), jobs=4, workdir=None, strict=True):
-    """Settled runs at the corners with the current source, then the extra (corner, feed) pairs,
-    for each model, as (corner, feed, model, Settled or TransientError).
+    """Settled runs of table_tasks as (corner, feed, model, Settled or TransientError).
 
     Each run has its own process and a one-thread ngspice. With strict, any
     failed run raises; otherwise its error stands in its row.
     """
-    base = Path(workdir) if workdir is not None else RUNS / "table"
-    pairs = [(name, "le_tail") for name in corners] + list(extra)
-    tasks = [(name, feed_name, model, base / model / f"{name}_{feed_name}")
-             for model in models for name, feed_name in pairs]
+    tasks = table_tasks(corners, extra, models, workdir)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(_job, tasks))
     rows = [(name, feed_name, model, result) for (name, feed_name, model, _), result in zip(tasks, results)]
