@@ -212,11 +212,13 @@ Candidates
 ----------
 
 Each candidate is sized for a primary of about 0.65 nH and secondaries of 0.3
-to 0.6 nH at low frequency (``livtank/cells/coil_candidates.py``). The
-interleaved arrangement cannot be drawn smaller: the primary's crossing must
-pass through secondary 1's gap and that gap's leads must clear the primary's
-corners, so its primary is 1.0 nH. The tables below are generated from the
-reports and the model by ``make coil-figures``.
+to 0.6 nH at low frequency (``livtank/cells/coil_candidates.py``). Secondary 1
+of the stacked candidates is the exception. It repeats the primary's ring on
+TopMetal1 and reads 689 pH (column "L0 model" below). The interleaved
+arrangement cannot be drawn smaller: the primary's crossing must pass through
+secondary 1's gap and that gap's leads must clear the primary's corners, so its
+primary is 1.0 nH. The tables below are generated from the reports and the
+model by ``make coil-figures``.
 
 .. include:: coils/candidates.rst
 

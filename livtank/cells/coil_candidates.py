@@ -12,6 +12,7 @@ from livtank.layout import tech
 from livtank.layout.coils import triple_coil
 
 # primary about 0.65 nH differential, secondaries about 0.3 to 0.6 nH, all in um
+# stacked secondary 1 repeats the primary's ring on TopMetal1 and reads 689 pH
 CANDIDATES = {
     "coil_concentric": ("concentric",
                         dict(turns=1, width=10, spacing=2.1, inner=250),
